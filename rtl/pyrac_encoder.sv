@@ -11,7 +11,7 @@
 //          a ROM: row k holds the binary value k
 //
 // code is registered on the rising edge of clk, the clock buffer's ckb, which
-// rises 50 ns after the last comparator decision and 900 ns before t can
+// rises at the end of the 100 ns evaluation, after the comparators have decided, and 900 ns before t can
 // change again (PYRAC architecture, Timing). An all-zero thermometer gives 0.
 // No reset: code is unknown until the first clk edge.
 // pyrac/encoder.py is the bit-true model of these equations.

@@ -1,0 +1,46 @@
+* PYRAC leakage bench (PYRAC architecture, Measurement definitions, leak_na; DR8).
+* The core is clocked for three cycles with vin at mid-scale, so the hold latches hold both states;
+* then the clock stops low (precharge: every comparator node at vdd). Every hold latch must
+* sit at a rail (each t within 0.1 vdd of a rail at the end of the run; tb of slices 1 and 15 are
+* printed beside); I(VDD) is averaged over 5 us to 15 us of the same transient. A latch off the
+* rails prints no leak_na.
+.include ../cells/pyrac_core.sp
+.param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
+Vdd vdd 0 {vdd}
+Vrp refp_s 0 {refp}
+Rrp refp_s refp {rsrc}
+Vrn refn_s 0 {refn}
+Rrn refn_s refn {rsrc}
+* three evaluations of 100 ns at 1 us, then the clock stays low
+Vck clk_s 0 pwl(0 0 1u 0 1.001u {vdd} 1.1u {vdd} 1.101u 0 2u 0 2.001u {vdd} 2.1u {vdd} 2.101u 0
++ 3u 0 3.001u {vdd} 3.1u {vdd} 3.101u 0)
+Rck clk_s clk {rsrc}
+Vin vin_s 0 {(refp + refn)/2 + (refp - refn)/64}
+Rin vin_s vin {rsrc}
+Xdut vin refp refn clk ckb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 pyrac_core
+.save i(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
++ v(t15) v(xdut.xarr.tb1) v(xdut.xarr.tb15) v(vdd)
+.tran 20n 15u
+.control
+run
+meas tran ivdd avg i(vdd) from=5u to=15u
+let railed = 0
+let rail = v(vdd)[0]
+let k = 1
+while k < 16
+  let v = v(t$&k)[length(time) - 1]
+  if (v < 0.1*rail) | (v > 0.9*rail)
+    let railed = railed + 1
+  end
+  let k = k + 1
+end
+let tb1 = v(xdut.xarr.tb1)[length(time) - 1]
+let tb15 = v(xdut.xarr.tb15)[length(time) - 1]
+let latches_at_rail = railed
+print latches_at_rail tb1 tb15
+if latches_at_rail = 15
+  let leak_na = -ivdd*1e9
+  print leak_na
+end
+.endc
+.end
