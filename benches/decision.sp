@@ -83,7 +83,7 @@ while k < 16
   let tdn = max(tq_dn, tqb_dn) - tck_dn
   destroy all
   let tk = max(tup, tdn)*1e9
-  echo tap $&k trip_mv $&trip tresolve_ns $&tk
+  echo tap $&k trip_minus_tap_v $&trip tresolve_ns $&tk
   if tk > worst
     let worst = tk
   end

@@ -34,8 +34,8 @@ slices -> t[15:1] (hold latches) -> encoder: majority-of-3 bubble fix, one-hot, 
 
 ## Results
 
-From the whole `signoff run signoff/pyrac.toml` of 2026-12-23 (the run named in the closing note of
-the first build), on the schematic netlists: no layout is drawn yet, so no figure is extracted.
+From the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 23:45 UTC, on the cells and benches
+of this commit (verdict SIGNOFF OPEN: every failure is on signoff/pending), on the schematic netlists: no layout is drawn yet, so no figure is extracted.
 Corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 70 C, bcs
 passives); two fixed-seed mismatch instances for the ramp rows, forty for the offset.
 
@@ -51,7 +51,7 @@ passives); two fixed-seed mismatch instances for the ramp rows, forty for the of
 | model and transistors agree on SNDR | within 1 dB | not built yet | | |
 | encoder against the model, every pattern | 0 failures | not built yet | | |
 | encoder flow: setup, hold, violations | slack at least 0, 0 violations | not built yet | | |
-| noise (stretch) | at most 1 mV | 124 mV at tt: not an estimate yet (design notes) | slow 181 mV | schematic |
+| noise (stretch), .noise estimate | at most 1 mV | 0.095 mV (tt 0.088) | fast | schematic |
 | leakage (stretch) | at most 50 nA | 100 nA | fast | schematic |
 
 The converter at typical, through the encoder, in the same run: the ramp gives fifteen monotone trip

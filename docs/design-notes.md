@@ -42,12 +42,17 @@ Cause: ngspice cuts trtol to 1 over the whole circuit when XSPICE A devices are 
 Fix: `set xtrtol=7` in the configuration's spice init lines.
 
 ## Noise estimate at the latch's balanced point is not the integration phase
-Seen: noise bench, tt: 124 mV input-referred, far above any credible figure.
-Cause: with ck held high and vin = tap, the DC solution is the latch's balanced point, where the
-latch holds the pair's drains within a few mV of its source: the pair is in triode and its gain
-from vin is small. Holding ck at mid-level instead gave figures that moved by three decades between
-0.6 V and 0.8 V. Open: the integration phase needs another operating point or a seeded transient
-(pending list).
+Seen: noise bench, tt, first version: 124 mV input-referred, far above any credible figure.
+Cause, two faults: (1) with ck held high and vin = tap, the DC solution is the latch's balanced
+point, where the latch holds the pair's drains within a few mV of its source: the pair is in triode
+and its gain from vin is small (holding ck at mid-level instead gave figures that moved by three
+decades between 0.6 V and 0.8 V); (2) the bench took the square root of ngspice's integrated noise,
+which ngspice already gives as an rms voltage unless sqrnoise is set.
+Fix: the bench holds the latch nodes at vdd and the pair's drains 0.1 V below it with ideal sources
+on those inner nets (as early in the integration), reads the pair's drain currents through CCVSs,
+and takes inoise_total as it is. Noise sim tt: 17 nV/rtHz white, 0.088 mV rms from 1 kHz to
+1/(2 t_int) = 27 MHz. The cross-check against a seeded transient (PYRAC design review, Suspected)
+is still to run.
 
 ## Decision slowest at the fast corner, and 40 ns against the 20 ns target
 Seen: the whole run of the first build: decision 30.3 ns tt, 37.5 ns slow, 39.9 ns fast; the row's
