@@ -35,6 +35,10 @@ let pren = 0
 let tup = 0
 let tdn = 0
 let tk = 0
+* thresholds from the corner's supply, read off the vdd node
+let vhalf = 0
+let vhigh = 0
+let vlow = 0
 let k = 1
 while k < 16
   let vt = 0.55 + k*(1.05 - 0.55)/16
@@ -66,9 +70,12 @@ while k < 16
   alterparam pre = $&prep
   reset
   run
-  meas tran tck_up when v(ck)=0.6 rise=2
-  meas tran tq_up when v(t)=1.08 rise=1 td=250n
-  meas tran tqb_up when v(tb)=0.12 fall=1 td=250n
+  let vhalf = v(vdd)[0]/2
+  let vhigh = 0.9*v(vdd)[0]
+  let vlow = 0.1*v(vdd)[0]
+  meas tran tck_up when v(ck)=$&vhalf rise=2
+  meas tran tq_up when v(t)=$&vhigh rise=1 td=250n
+  meas tran tqb_up when v(tb)=$&vlow fall=1 td=250n
   let tup = max(tq_up, tqb_up) - tck_up
   destroy all
   let dvn = trip - 1e-3
@@ -77,9 +84,9 @@ while k < 16
   alterparam pre = $&pren
   reset
   run
-  meas tran tck_dn when v(ck)=0.6 rise=2
-  meas tran tq_dn when v(t)=0.12 fall=1 td=250n
-  meas tran tqb_dn when v(tb)=1.08 rise=1 td=250n
+  meas tran tck_dn when v(ck)=$&vhalf rise=2
+  meas tran tq_dn when v(t)=$&vlow fall=1 td=250n
+  meas tran tqb_dn when v(tb)=$&vhigh rise=1 td=250n
   let tdn = max(tq_dn, tqb_dn) - tck_dn
   destroy all
   let tk = max(tup, tdn)*1e9

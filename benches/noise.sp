@@ -43,13 +43,15 @@ let t_int_ns = 0
 let rsum = 0
 let kt = 0
 let vdd_v = 0
+let vhalf = 0
 op
 let rsum = (v(tap_hi) - v(tap_lo))/abs(i(vlo))
 let kt = 1.380649e-23*(273.15 + v(temper_c))
 let vdd_v = v(vdd)
 tran 0.1n 200n
-meas tran tck when v(ck)=0.6 rise=1
-meas tran tla when v(xdut.xcmp.la)=0.6 fall=1
+let vhalf = vdd_v/2
+meas tran tck when v(ck)=$&vhalf rise=1
+meas tran tla when v(xdut.xcmp.la)=$&vhalf fall=1
 let t_int_ns = (tla - tck)*1e9
 let fnb = 1e9/(2*t_int_ns)
 print t_int_ns

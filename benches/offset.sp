@@ -13,7 +13,7 @@ Vlo tap_lo 0 {vtap - lsb}
 Vin vin 0 {vtap + dv}
 Vck ck 0 pulse(0 {vdd} 150n 1n 1n 100n 1u)
 Xdut vin tap_lo tap ck t tb vdd 0 pyrac_slice
-.save v(t)
+.save v(t) v(vdd)
 .tran 1n 300n
 .control
 let taps = vector(3)
@@ -34,7 +34,7 @@ while k < 3
     reset
     run
     let q = v(t)[length(v(t)) - 1]
-    if q > 0.6
+    if q > v(vdd)[0]/2
       let hi = mid
     else
       let lo = mid

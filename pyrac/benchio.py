@@ -26,7 +26,11 @@ def run_folder():
 
 
 def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    """The corner's supply, which the sign-off tool gives in SIGNOFF_VDD (a hand run sets it too)."""
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise SystemExit("SIGNOFF_VDD is not set: the corner's supply is needed for the logic levels")
+    return float(value)
 
 
 def load(name):

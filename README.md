@@ -35,7 +35,9 @@ slices -> t[15:1] (hold latches) -> encoder: majority-of-3 bubble fix, one-hot, 
 ## Results
 
 From the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 23:45 UTC, on the cells and benches
-of this commit (verdict SIGNOFF OPEN: every failure is on signoff/pending), on the schematic netlists: no layout is drawn yet, so no figure is extracted.
+of this commit but for the decision and noise rows, run again with `signoff sim` at each corner after
+their thresholds were taken from the corner's supply (design notes); verdict SIGNOFF OPEN, every
+failure on signoff/pending. All on the schematic netlists: no layout is drawn yet, so no figure is extracted.
 Corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 70 C, bcs
 passives); two fixed-seed mismatch instances for the ramp rows, forty for the offset.
 
@@ -45,13 +47,13 @@ passives); two fixed-seed mismatch instances for the ramp rows, forty for the of
 | comparator offset sigma, 40 instances, tap 15 | at most 3.5 mV | 3.17 mV | tt | schematic |
 | DNL | within 0.5 LSB | 0.229 LSB | slow, sample 1 | schematic |
 | INL | within 0.5 LSB | 0.241 LSB | fast, sample 2 | schematic |
-| decision, 1 mV beyond the trip point, all taps | within 50 ns | 39.9 ns (tt 30.3, slow 37.5) | fast | schematic |
+| decision, 1 mV beyond the trip point, all taps | within 50 ns | 39.9 ns (tt 30.3, slow 37.4) | fast | schematic |
 | kickback at the next evaluation | within 0.1 LSB | 0.017 LSB | slow | schematic |
 | SNDR, model, 5th percentile of 200 | at least 23.5 dB | not built yet | | |
 | model and transistors agree on SNDR | within 1 dB | not built yet | | |
 | encoder against the model, every pattern | 0 failures | not built yet | | |
 | encoder flow: setup, hold, violations | slack at least 0, 0 violations | not built yet | | |
-| noise (stretch), .noise estimate | at most 1 mV | 0.095 mV (tt 0.088) | fast | schematic |
+| noise (stretch), .noise estimate | at most 1 mV | 0.095 mV (tt 0.088, slow 0.083) | fast | schematic |
 | leakage (stretch) | at most 50 nA | 100 nA | fast | schematic |
 
 The converter at typical, through the encoder, in the same run: the ramp gives fifteen monotone trip

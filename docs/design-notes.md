@@ -55,7 +55,7 @@ and takes inoise_total as it is. Noise sim tt: 17 nV/rtHz white, 0.088 mV rms fr
 is still to run.
 
 ## Decision slowest at the fast corner, and 40 ns against the 20 ns target
-Seen: the whole run of the first build: decision 30.3 ns tt, 37.5 ns slow, 39.9 ns fast; the row's
+Seen: decision bench at each corner (after the threshold fix below): 30.3 ns tt, 37.4 ns slow, 39.9 ns fast; the row's
 limit is 50 ns, the architecture's target 20 ns at slow.
 Cause, as far as read: the weak tail (0.3 um / 3 um) chosen for offset sets the integration and the
 latch's current; at 70 C its current falls with mobility, and the low-threshold output inverter's
@@ -69,3 +69,12 @@ ladder 3.68 uW, clock buffer 0.31 uW; total 10.64 uW against the 12 uW row.
 Cause: the larger latch devices (NMOS 3 um x 3 um, PMOS 2 um x 2 um) chosen against offset add
 capacitance that is precharged every cycle, beside the pair's own channel charge (DR7).
 Fix: none needed for the row; the margin to 12 uW is 1.4 uW.
+
+## Bench thresholds fixed at the typical supply
+Seen: reading the decision, noise and offset decks after the first whole run: their levels were
+written as numbers for 1.2 V (vdd/2 = 0.6 V, 0.9 vdd = 1.08 V, 0.1 vdd = 0.12 V). At slow (1.08 V)
+the 'right state' level was the rail itself, at fast (1.32 V) 82 % of it.
+Cause: constants in the decks' control scripts, where the corner's vdd parameter is not visible.
+Fix: every level is now a fraction of v(vdd) read in the run. Decision at slow went from 37.5 ns to
+37.4 ns, at fast from 39.94 ns to 39.91 ns; tt unchanged. The post scripts already took the supply
+from SIGNOFF_VDD; they now fail when it is not set instead of assuming 1.2 V.

@@ -11,7 +11,7 @@ schematic netlists of the commit that carries this table (the README's results).
 | DR1 kickback residual set by the ladder's slowest mode | evaluate 100 ns of 1 us (every bench clock); R_seg 4 kohm, Ctap 2 pF (cells/pyrac_slice.sp); ramp bench, kick_lsb | error budget: residual 0.37 mV tt, 0.99 mV slow; run: kick_lsb 0.0083 LSB tt, 0.0166 LSB slow, 0.0013 LSB fast | covered at three corners |
 | DR2 vin had no capacitance against the gates' charge | Cvin = Ctap in every slice; ramp from refn - LSB/2 to refp + LSB/2 (benches/ramp.sp); the ramp bench prints vin_dip_mv, tap_dip_mv and dip_difference_mv (at edge + 5 ns, vin within 1 LSB of the tap) | run, tt sample 1: vin dip 12.5 mV, tap dip 12.7 mV, difference at a decision 6.0 mV (slow 4.8 mV, fast 7.2 mV); all fifteen comparators trip in all six ramps | covered at three corners |
 | DR3 error budget per trip point, rows on differences | docs/error-budget.md (scripts/error_budget.py), both forms; pair W L 12 um2 | per trip point 7.9 mV, per DNL 15.6 mV against 15.625 mV (with allocations); run: offset sigma 3.17 mV at tap 15, over the 2.2 mV design target | budget written; the measured offset is over its allocation (pending) |
-| DR4 hold latch set and reset together; decision time on the common mode | output inverters at 0.32 vdd (cells/pyrac_comparator.sp); decision bench times to the hold latch's right state at the rails, both signs, all fifteen taps, from a wrong prior state; ckb from the clock buffer's first inverter | run: decision 30.3 ns tt, 37.5 ns slow, 39.9 ns fast; code_errors 0 and nonmonotone_steps 0 in all six ramps | covered at three corners |
+| DR4 hold latch set and reset together; decision time on the common mode | output inverters at 0.32 vdd (cells/pyrac_comparator.sp); decision bench times to the hold latch's right state at the rails, both signs, all fifteen taps, from a wrong prior state; ckb from the clock buffer's first inverter | decision (signoff sim at each corner, after the threshold fix of the design notes) 30.3 ns tt, 37.4 ns slow, 39.9 ns fast; run: code_errors 0 and nonmonotone_steps 0 in all six ramps | covered at three corners |
 | DR5 model sampled the input at the decision time | the model's aperture block run | - | not built yet (pending: model) |
 | DR6 model blind to the array's systematic errors | the model's ladder, vin and kick terms; predicted static trip points printed against the ramp's | - | not built yet (pending: model) |
 | DR7 comparator power without the pair's channel charge | power bench: V x I at VDD, REFP, REFN over 64 whole periods, each block's share | run, tt: 10.64 uW: ladder 3.68, slices 6.65, clock buffer 0.31 uW | covered |
