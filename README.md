@@ -34,7 +34,7 @@ slices -> t[15:1] (hold latches) -> encoder: majority-of-3 bubble fix, one-hot, 
 
 ## Results
 
-From the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 23:45 UTC, on the cells and benches
+From the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 22:46 to 22:56 UTC, on the cells and benches
 of this commit but for the decision and noise rows, run again with `signoff sim` at each corner after
 their thresholds were taken from the corner's supply (design notes); verdict SIGNOFF OPEN, every
 failure on signoff/pending. All on the schematic netlists: no layout is drawn yet, so no figure is extracted.

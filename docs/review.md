@@ -3,7 +3,7 @@
 The project's own table of the faults found in the plan: PYRAC design review of the plan (DR1 to
 DR11, and its suspected case), and the cases of the plan's second review (two cases, by reading).
 Each row names the test or run that covers it, and its figure, or the part of the work that will.
-Runs named "run" are the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 23:45 UTC, on the
+Runs named "run" are the whole `signoff run signoff/pyrac.toml` of 2026-12-23, 22:46 to 22:56 UTC, on the
 schematic netlists of the commit that carries this table (the README's results). A row covered by a part not built yet is on signoff/pending as well.
 
 | finding | what covers it | figure | state |
