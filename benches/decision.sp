@@ -8,7 +8,7 @@
 * The bench's clock has a 300 ns period; the precharge restores every node within a few ns.
 .include ../cells/pyrac_slice.sp
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
-.param lsb={(refp-refn)/16} vtap={refn + 8*lsb} dv=0 pre=0
+.param lsb={(refp-refn)/16} ktap=8 vtap={refn + ktap*lsb} dv=0 pre=0
 Vdd vdd 0 {vdd}
 Vtap tap 0 {vtap}
 Vlo tap_lo 0 {vtap - lsb}
@@ -21,7 +21,6 @@ Xdut vin tap_lo tap ck t tb vdd 0 pyrac_slice
 .control
 * every vector that outlives a run is made here, in the constant plot, before the first run
 let worst = 0
-let vt = 0
 let lo = 0
 let hi = 0
 let n = 0
@@ -41,8 +40,7 @@ let vhigh = 0
 let vlow = 0
 let k = 1
 while k < 16
-  let vt = 0.55 + k*(1.05 - 0.55)/16
-  alterparam vtap = $&vt
+  alterparam ktap = $&k
   * bisection: one evaluation a trial (the first, at 100 ns), pre = dv
   let lo = -30e-3
   let hi = 30e-3

@@ -6,7 +6,7 @@
 * One run is one mismatch sample; the row draws 40.
 .include ../cells/pyrac_slice.sp
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
-.param lsb={(refp-refn)/16} vtap={refn + 15*lsb} dv=0
+.param lsb={(refp-refn)/16} ktap=15 vtap={refn + ktap*lsb} dv=0
 Vdd vdd 0 {vdd}
 Vtap tap 0 {vtap}
 Vlo tap_lo 0 {vtap - lsb}
@@ -23,8 +23,8 @@ let taps[2] = 1
 let result = vector(3)
 let k = 0
 while k < 3
-  let vt = 0.55 + taps[k]*(1.05 - 0.55)/16
-  alterparam vtap = $&vt
+  let vt = taps[k]
+  alterparam ktap = $&vt
   let lo = -30e-3
   let hi = 30e-3
   let n = 0
