@@ -1,13 +1,14 @@
 # PYRAC: the converter at typical, and the tests. The sign-off command `signoff` is a tool the
 # project needs (it is on the machine's PATH); only its verdict SIGNOFF PASS is signed off.
 #   make converter   ramp and 64-sample sine of the whole converter at typical (tt, 1.2 V, 27 C)
-#   make test        pytest, then `signoff run signoff/pyrac.toml`, then the pending list
+#   make test        pytest, then `signoff run` of every configuration in signoff/, then the pending list
+#   make crossings   the short benches once at each crossing corner, outside CI: doc/crossings.md
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png
 all: converter
 
 venv: $(VENV)/.done
@@ -18,15 +19,32 @@ $(VENV)/.done:
 
 include rtl/rtl.mk
 
-converter: venv rtl
+# the drawn slice: the kit's PCells read by KLayout ($PYTHON_EXE), placed and wired by gdstk; the same
+# script writes the array's end dummy (build/layout/pyrac_slice_dummy.gds)
+layout: build/gds/pyrac_slice.gds build/gds/pyrac_array.gds
+build/gds/pyrac_slice.gds: layout/pyrac_slice.py layout/kit_cells.py $(VENV)/.done
+	$(PY) layout/pyrac_slice.py
+# the drawn array: fifteen slices, Rtop and the two end dummies, tiled by gdstk
+build/gds/pyrac_array.gds: layout/pyrac_array.py build/gds/pyrac_slice.gds
+	$(PY) layout/pyrac_array.py
+
+# small plots of the drawn slice and array (doc/layout_slice.png, doc/layout_array.png), by KLayout
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
+converter: venv rtl layout
 	$(SIGNOFF) sim signoff/pyrac.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/pyrac.toml power --corner tt
 
 pytest: venv rtl
 	$(PY) -m pytest -q tests
 
-signoff: venv rtl
-	$(SIGNOFF) run signoff/pyrac.toml; status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# every configuration in signoff/: the drawn slice and array (DRC, LVS, extraction, their rows), then
+# the converter's rows; each prints its verdict, and the pending list follows
+SIGNOFF_CONFIGS := signoff/pyrac_slice.toml signoff/pyrac_array.toml signoff/pyrac.toml
+signoff: venv rtl layout
+	status=0; for c in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 
@@ -35,3 +53,29 @@ tables: venv
 
 budget: tables
 	$(PY) scripts/error_budget.py
+
+# The crossing trials (PYRAC architecture, Corners; DR11), run once outside CI: the short benches at
+# each crossing corner of scripts/crossings.toml, one simulation at a time on one core, then their
+# table, failures included, in doc/crossings.md, naming the run. A run around which a source file
+# changed (the tree is shared) is a failure. Exits non-zero if a run gave no figure.
+CROSSING_CORNERS := slow ff_lowv ff_wcs ss_bcs
+CROSSING_BENCHES := decision kick noise leakage
+CROSSING_RUNS    := build/crossings/runs
+CROSSING_COMMAND ?= make crossings
+crossings: venv
+	rm -rf $(CROSSING_RUNS)
+	$(PY) scripts/crossings.py start --runs $(CROSSING_RUNS) --command "$(CROSSING_COMMAND)"
+	for c in $(CROSSING_CORNERS); do mkdir -p $(CROSSING_RUNS)/$$c; for b in $(CROSSING_BENCHES); do \
+	  echo "crossing $$c, bench $$b"; \
+	  $(PY) scripts/crossings.py check --runs $(CROSSING_RUNS) --name $$c/$$b; \
+	  $(SIGNOFF) sim scripts/crossings.toml $$b --corner $$c -j 1 --out $(CROSSING_RUNS)/$$c/$$b \
+	    > $(CROSSING_RUNS)/$$c/$$b.log 2>&1; echo $$? > $(CROSSING_RUNS)/$$c/$$b.rc; \
+	  $(PY) scripts/crossings.py check --runs $(CROSSING_RUNS) --name $$c/$$b; \
+	done; done
+	$(PY) scripts/crossings.py table --runs $(CROSSING_RUNS) --out doc/crossings.md
+
+# The offset row's sigma with its spread, outside CI: 200 fixed-seed instances of the slice at tt
+# (extracted where drawn), and doc/offset-200.md from them.
+offset200: venv layout
+	$(SIGNOFF) sim signoff/pyrac.toml offset --corner tt --samples 200 --out build/offset200
+	$(PY) scripts/offset_spread.py build/offset200 --out doc/offset-200.md

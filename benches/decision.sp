@@ -6,7 +6,6 @@
 * is timed from ck at vdd/2 until the latch holds the right state at the rails (q above 0.9 vdd and
 * qb below 0.1 vdd, or the reverse). An unreached state fails its measure and prints no value.
 * The bench's clock has a 300 ns period; the precharge restores every node within a few ns.
-.include ../cells/pyrac_slice.sp
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param lsb={(refp-refn)/16} ktap=8 vtap={refn + ktap*lsb} dv=0 pre=0
 Vdd vdd 0 {vdd}
@@ -14,7 +13,9 @@ Vtap tap 0 {vtap}
 Vlo tap_lo 0 {vtap - lsb}
 * vin: vtap + pre during the first evaluation, vtap + dv from 250 ns on
 Vin vin 0 pwl(0 {vtap + pre} 250n {vtap + pre} 251n {vtap + dv})
-Vck ck 0 pulse(0 {vdd} 100n 1n 1n 100n 300n)
+* the clock through rsrc and the clock buffer, with the converter's loads on ck and t
+Vck clk_s 0 pulse(0 {vdd} 100n 1n 1n 100n 300n)
+.include slice_in_array.inc
 Xdut vin tap_lo tap ck t tb vdd 0 pyrac_slice
 .save v(t) v(tb) v(ck) v(vdd)
 .tran 0.2n 520n

@@ -13,7 +13,6 @@
 *    there the latch holds the pair in triode (design notes).
 * 3. A check that poly resistors make noise: the tap's noise density at 10 kHz against
 *    4 k T (R_seg || R_up), printed as rhigh_noise_ratio (about 1 when rhigh's noise is modelled).
-.include ../cells/pyrac_slice.sp
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param lsb={(refp-refn)/16} vtap={refn + 15*lsb} dv=1m ckdc=0 hold=0
 Vdd vdd 0 {vdd}
@@ -21,7 +20,9 @@ Vlo tap_lo 0 {vtap - lsb}
 Vhi tap_hi 0 {vtap + lsb}
 XRup tap tap_hi 0 rhigh w=3e-6 l=8.47e-6 b=0 m=1
 Vin vin 0 dc {vtap + dv} ac 1
-Vck ck 0 dc {ckdc} pulse({ckdc} {vdd} 100n 1n 1n 100n 1u)
+* the clock through rsrc and the clock buffer, with the converter's loads on ck and t
+Vck clk_s 0 dc {ckdc} pulse({ckdc} {vdd} 100n 1n 1n 100n 1u)
+.include slice_in_array.inc
 Xdut vin tap_lo tap ck t tb vdd 0 pyrac_slice
 * integration-phase hold, switched in by hold = 1 for the .noise (hold = 0: open, 1 Gohm)
 Vla xdut.xcmp.la hla {vdd}

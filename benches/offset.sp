@@ -4,14 +4,15 @@
 * gm/ID, the row's figure; 8 and 1 for the record) vin - tap is bisected from +-30 mV to 15 uV:
 * each trial is a fresh 300 ns transient with one evaluation, read from the hold latch.
 * One run is one mismatch sample; the row draws 40.
-.include ../cells/pyrac_slice.sp
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param lsb={(refp-refn)/16} ktap=15 vtap={refn + ktap*lsb} dv=0
 Vdd vdd 0 {vdd}
 Vtap tap 0 {vtap}
 Vlo tap_lo 0 {vtap - lsb}
 Vin vin 0 {vtap + dv}
-Vck ck 0 pulse(0 {vdd} 150n 1n 1n 100n 1u)
+* the clock through rsrc and the clock buffer, with the converter's loads on ck and t
+Vck clk_s 0 pulse(0 {vdd} 150n 1n 1n 100n 1u)
+.include slice_in_array.inc
 Xdut vin tap_lo tap ck t tb vdd 0 pyrac_slice
 .save v(t) v(vdd)
 .tran 1n 300n

@@ -4,8 +4,8 @@
 * Power is the average of V x I at the macro's VDD, REFP and REFN pins over the 64 whole periods
 * after t0 (REFN's term is negative: it sinks the ladder current). The clock buffer and the array
 * (pyrac_core's two instances) have supplies of their own so that each block's share prints.
-.include ../cells/pyrac_array.sp
-.include ../cells/pyrac_clkbuf.sp
+* pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
+* schematic too (the configuration's spice include)
 .include encoder_cosim.inc
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param t0=5u tper=1u nsamp=64 fin={31/64/tper} phase=0.04908738521234052
@@ -31,14 +31,20 @@ write sine.raw
 * the window: the 64 whole periods from t0 = 5 us
 let p_arr = -v(vdd_arr)*i(varr)
 let p_buf = -v(vdd_buf)*i(vbuf)
-let p_ref = -v(refp)*i(vrp) - v(refn)*i(vrn)
+* the reference pins' terms apart: REFP sources the ladder current, REFN sinks it (a negative term);
+* their sum is the ladder's share, and the row nets them, as the macro's pin power
+let p_refp = -v(refp)*i(vrp)
+let p_refn = -v(refn)*i(vrn)
 meas tran slices_w avg p_arr from=5u to=69u
 meas tran clkbuf_w avg p_buf from=5u to=69u
-meas tran ladder_w avg p_ref from=5u to=69u
-let power_uw = (slices_w + clkbuf_w + ladder_w)*1e6
-let ladder_uw = ladder_w*1e6
+meas tran refp_w avg p_refp from=5u to=69u
+meas tran refn_w avg p_refn from=5u to=69u
+let power_uw = (slices_w + clkbuf_w + refp_w + refn_w)*1e6
+let ladder_uw = (refp_w + refn_w)*1e6
+let refp_uw = refp_w*1e6
+let refn_uw = refn_w*1e6
 let slices_uw = slices_w*1e6
 let clkbuf_uw = clkbuf_w*1e6
-print power_uw ladder_uw slices_uw clkbuf_uw
+print power_uw ladder_uw refp_uw refn_uw slices_uw clkbuf_uw
 .endc
 .end

@@ -27,6 +27,9 @@ def main():
     trips, nonmono = measure.trip_points(vin, therm)
     print(f"nonmonotone_steps = {nonmono}")
     print(f"code_errors = {benchio.code_errors(therm, code)}")
+    missing = measure.missing_codes(code)
+    print("missing: " + (" ".join(map(str, missing)) or "none"))
+    print(f"missing_codes = {len(missing)}")
     print(f"tripped = {int(np.count_nonzero(np.isfinite(trips)))}")
     for k, trip in enumerate(trips, 1):
         if np.isfinite(trip):

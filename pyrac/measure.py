@@ -444,6 +444,22 @@ def kick_lsb(v_before_edges, v_settled, refp=REFP, refn=REFN, bits=BITS):
 
 
 # ---------------------------------------------------------------------------
+# Missing codes
+
+def missing_codes(codes, bits=BITS):
+    """The codes 0 .. 2**bits - 1 that a record of output codes never shows, sorted.
+
+    A code outside that range raises: it is no output of the converter.
+    """
+    c = np.asarray(codes)
+    if c.ndim != 1 or c.size == 0:
+        raise ValueError(f"want a record of codes, got shape {c.shape}")
+    if not np.issubdtype(c.dtype, np.integer) or np.any((c < 0) | (c >= 2**bits)):
+        raise ValueError(f"codes outside 0 .. {2**bits - 1}: {sorted(set(c.tolist()))}")
+    return sorted(set(range(2**bits)) - set(c.tolist()))
+
+
+# ---------------------------------------------------------------------------
 # Corners
 
 def worst(values_by_corner, sense):

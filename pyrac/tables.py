@@ -395,7 +395,7 @@ MC_N, MC_SEED = 400, 1
 # so the pair's offset ln(ID1/ID2)/(gm/ID) is its Vt mismatch with little current-factor part
 MC_MOS = (("nmos_1x1", "nmos", 1.0, 1.0, 0.25), ("nmos_6x2", "nmos", 6.0, 2.0, 0.25),
           ("pmos_6x2", "pmos", 6.0, 2.0, 0.30))
-MC_RHIGH = (3.0, 8.47)   # the ladder segment of docs/error-budget.md
+MC_RHIGH = (3.0, 8.47)   # the ladder segment of doc/error-budget.md
 
 
 def mismatch_check(rundir, n=MC_N, seed=MC_SEED):

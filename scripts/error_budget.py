@@ -1,7 +1,7 @@
-"""PYRAC error budget: writes docs/error-budget.md from the kit's model files and the sizing tables.
+"""PYRAC error budget: writes doc/error-budget.md from the kit's model files and the sizing tables.
 
     python -m pyrac.tables                      # first: build/tables/ (ngspice sweeps)
-    python scripts/error_budget.py [--tables build/tables] [--out docs/error-budget.md]
+    python scripts/error_budget.py [--tables build/tables] [--out doc/error-budget.md]
 
 Budget of PYRAC architecture, "Error budget", in both forms:
   per trip point   3 RSS(offset, ladder, noise) + residual kickback                      <= LSB/2
@@ -606,9 +606,9 @@ def document(k, t, b):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="PYRAC error budget -> docs/error-budget.md")
+    ap = argparse.ArgumentParser(description="PYRAC error budget -> doc/error-budget.md")
     ap.add_argument("--tables", default=str(ROOT / "build" / "tables"))
-    ap.add_argument("--out", default=str(ROOT / "docs" / "error-budget.md"))
+    ap.add_argument("--out", default=str(ROOT / "doc" / "error-budget.md"))
     a = ap.parse_args(argv)
     k = read_kit()
     t = Tables(a.tables)

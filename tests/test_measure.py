@@ -212,6 +212,20 @@ def test_sndr_sees_a_wrong_code_and_refuses_bad_codes():
 # ---------------------------------------------------------------------------
 # Kickback
 
+def test_missing_codes():
+    # a full ramp shows every code; take 7 and 12 out and they are the missing ones
+    full = np.repeat(np.arange(16), 8)
+    assert m.missing_codes(full) == []
+    holed = full[(full != 7) & (full != 12)]
+    assert m.missing_codes(holed) == [7, 12]
+    with pytest.raises(ValueError):
+        m.missing_codes(np.array([0, 16]))
+    with pytest.raises(ValueError):
+        m.missing_codes(np.array([0.5, 1.0]))
+    with pytest.raises(ValueError):
+        m.missing_codes(np.array([], dtype=int))
+
+
 def test_kick_lsb():
     settled = TAPS.copy()
     before = np.tile(TAPS, (3, 1))

@@ -1,0 +1,191 @@
+PYRAC review table
+==================
+
+The project's own table of the faults found in the plan: PYRAC design review of the plan (DR1 to
+DR11 and its suspected cases), the plan's second review (two cases), the review of the layout and
+corner plan (L1 to L5), and the review of the first cut (items 1 to 8 of the issue that closed the
+corners and drew the slice and the array). Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it with its figure. "Whole run" is the run
+named in the README's results (RUNNAME); "crossings" is doc/crossings.md's run; "hand run" is a
+throwaway deck named in doc/design-notes.md. A row covered by a part not built yet is on
+signoff/pending as well.
+
+Severity: high (a binding row fails, or the design cannot be signed off), medium (a row's margin or
+a target is lost, or a check can pass a wrong design), low (a record or a document is wrong).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, figure
+   * - DR1
+     - gate charge of all fifteen pairs kicks the whole ladder; its slowest mode leaves 4 to 10 mV at
+       the next evaluation with a 50 % duty
+     - high
+     - evaluate 100 ns of 1 us; R_seg 4 kohm, Ctap 2 pF
+     - ramp bench kick_lsb at four corners and the array's kick bench, extracted array (whole run):
+       KICKFIG
+   * - DR2
+     - vin had no capacitance against fifteen gates' charge; comparator 15 could miss the ramp
+     - high
+     - Cvin = Ctap in every slice; ramp from refn - LSB/2 to refp + LSB/2
+     - ramp bench prints vin_dip_mv, tap_dip_mv, dip_difference_mv; missing_codes row (whole run):
+       DIPFIG
+   * - DR3
+     - DNL is a difference of two trip points: offset and kickback rows met do not meet DNL
+     - medium
+     - budget lines per trip point and per DNL; pair W L 12 um2
+     - doc/error-budget.md (scripts/error_budget.py); offset sigma on the extracted slice, 200
+       samples (doc/offset-200.md): OFF200FIG, inside the 2.2 mV allocation
+   * - DR4
+     - both latch nodes dip together; balanced inverters set and reset the hold latch at once, and
+       a decision time on the common mode passes a late comparator
+     - high
+     - output inverters at a low switching point (0.32 vdd tt, 0.39 vdd slow); decision timed to
+       the hold latch's right state at the rails; ckb before ck falls
+     - decision row on the extracted slice at four corners (whole run): DECFIG; hand runs: the
+       losing node dips to 0.47 vdd at slow, tap 1 (design notes)
+   * - DR5
+     - the model sampled the input at the decision time
+     - medium
+     - the model's aperture block run
+     - not built yet (pending: DR5, model)
+   * - DR6
+     - the model is blind to the array's systematic errors
+     - medium
+     - the model's ladder, vin and kick terms; its static trip points printed against the ramp's
+     - not built yet (pending: DR6, model)
+   * - DR7
+     - comparator power without the pair's channel charge
+     - low
+     - power bench: V x I at VDD, REFP, REFN, each block's share
+     - power row, extracted array (whole run): POWFIG
+   * - DR8
+     - leakage over the stretch row; a bench starting clock-stopped leaves latches at midpoint
+     - low (stretch)
+     - leakage bench clocks, stops, checks every latch at a rail; per-block shares; the free
+       leakage paths cut (design notes, leakage)
+     - leakage row at fast, extracted array (whole run): LEAKFIG, stretch row unmet (pending:
+       leakage-stretch)
+   * - DR9
+     - simulation budget undercounted
+     - medium
+     - the whole run's core-minutes recorded each issue
+     - whole run: BUDGETFIG
+   * - DR10
+     - the 1/8-LSB ramp grid moves each DNL by up to 1/8 LSB
+     - low
+     - the grid term in the DNL budget line; the grid stays the specification's
+     - doc/error-budget.md, DNL line
+   * - DR11
+     - no corner pairs fast devices with slow passives
+     - medium
+     - one kick run at ff, 1.32 V, 70 C, wcs passives, and at ss, 1.08 V, 0 C, bcs passives
+     - crossings: DR11FIG
+   * - suspected: the pair at tap 1 near threshold at slow
+     - decision and aperture stretched at tap 1, slow
+     - medium
+     - none needed: the pair's Vt at ss, 0 C is 0.25 V (pyrac.tables), moderate inversion at 0.58 V
+     - decision bench prints each tap; tap 1 is not the worst tap at slow (whole run)
+   * - suspected: .noise on a clocked comparator may be far off
+     - the noise row passes on a wrong estimate
+     - low (stretch)
+     - cross-check against a seeded transient
+     - not run yet (pending: noise-crosscheck); noise row, extracted slice: NOISEFIG
+   * - second review, case 1
+     - extracted-array rows ran on a hand-written array of extracted slices
+     - high
+     - the drawn pyrac_array (tiled slices, Rtop, end dummies, shared wiring) is a listed cell with
+       its layout; ramp, power and leakage include no array file
+     - signoff/pyrac_array.toml DRC, LVS, extraction and kickback row; pyrac.toml's ramp, power and
+       leakage on its extraction (whole run)
+   * - second review, case 2
+     - the agreement row gives the model the transistors' own trip points
+     - medium
+     - in the agreement run, measure the instance's offsets and unclocked taps in the same session
+     - not built yet (pending: model)
+   * - L1
+     - a tiled rhigh strip gives 18 kohm segments; the residual kick about 0.14 LSB
+     - high
+     - one discrete rhigh per slice of the schematic's W and L, joined by metal, the tap on a stub
+       from the head contact; Rtop a discrete rhigh in the right dummy
+     - layout/pyrac_slice.py, layout/pyrac_array.py; LVS of both (whole run); kickback on the
+       extracted array (whole run): KICKFIG
+   * - L2
+     - end dummies tied to vss turn their PMOS fully on: 0.6 to 1.4 mW
+     - high
+     - every NMOS terminal of a dummy on vss, every PMOS terminal on vdd
+     - array LVS drops them as shorted dummies (whole run); power row on the extracted array:
+       POWFIG
+   * - L3
+     - a fresh 40-sample draw of a 3.17 mV design exceeds 3.5 mV about one time in five
+     - medium
+     - schematic offset at most 2.9 mV before drawing: 2.30 mV (design notes, attempt 4)
+     - offset row on the extracted slice (whole run): OFFFIG; 200 samples: OFF200FIG
+   * - L4
+     - decision at low supply and hot never checked: 47.7 ns at slow_hot on the first cut
+     - high
+     - slow_hot corner on every every-corner row; latch NMOS 4/1.5 um, tail 0.4/3 um as two
+       series devices (design notes, four attempts)
+     - decision row at slow_hot, extracted slice (whole run): DECSH; crossing ff, 1.08 V, 70 C:
+       FFLOWFIG
+   * - L5
+     - a single-row ABBA pair loads one drain more than the other: 1 to 6 mV of systematic offset
+     - medium
+     - two islands with dummies at both ends, straps in the order vss, xa, tail, xb, vss
+     - extraction: xa 9.02 fF, xb 8.92 fF, 0.1 fF between them (design notes, layout); mean offset
+       at tap 15 over 200 samples: OFFMEAN (doc/offset-200.md)
+   * - item 1: the lock changed (slow_hot, power.sndr_db, ramp.missing_codes, two cell limits files)
+     - the project's copy differed from the lock: a run judged the old rows
+     - high
+     - copied with rsync; ramp_post prints missing_codes (pyrac.measure.missing_codes, with a
+       known-answer test); the power bench prints sndr_db
+     - lock check of each configuration (whole run); missing_codes and sndr_transistor rows:
+       MISSFIG, SNDRFIG
+   * - item 2: slice benches with an ideal clock and no load on t
+     - the benches measured a comparator the converter does not have: 50.1 ns at slow_hot with the
+       converter's clock and loads
+     - high
+     - benches/slice_in_array.inc: clock through rsrc and pyrac_clkbuf, fourteen slices' clock
+       load and the ck bus on ck, the encoder's 42 fF on t
+     - offset, decision and noise rows (whole run); design notes, slice benches
+   * - item 3: no wire load in the schematics
+     - the margins before drawing were measured without wiring
+     - medium
+     - estimates with length and per-um figure in cells/pyrac_array.sp until drawn, the encoder's
+       input load in benches/encoder_cosim.inc; dropped with the drawing (extraction: vin 388 fF,
+       ck 165 fF, 28 fF a tap)
+     - design notes, layout; rows on extracted cells (whole run)
+   * - item 4: files above a listed cell included it
+     - which netlist ran depended on include order
+     - medium
+     - no cell file includes a listed cell; benches include only levels above the listed cells;
+       the clock buffer's schematic comes through the configurations' spice include
+     - every run: signoff's cells.spice holds one definition of each cell
+   * - item 5: planted faults missing from pending
+     - faults of the specification not built and not listed
+     - low
+     - two built: stub_open (layout, caught by LVS, signoff/pyrac_slice.toml) and latch_narrow
+       (circuit, caught by the offset row, signoff/pyrac.toml); two listed (fault-model,
+       fault-logic)
+     - faults check of both configurations (whole run)
+   * - item 6: power row nets REFN's sink against REFP
+     - the pin power hides each reference's term
+     - low
+     - the row stays the pins' net power; the bench and the README print REFP's and REFN's terms
+     - power bench (whole run): REFPN
+   * - item 7: review table in the wrong place
+     - the specification keeps it in doc/design_review.rst
+     - low
+     - moved here, docs/ to doc/
+     - this file
+   * - item 8: README silent on stability and start-up; the own rule script
+     - a reader looks for rows that do not apply
+     - low
+     - README: no feedback amplifier and no self-biased block; the rule script listed as pending
+       (rule-script) with signoff's drc as the check, both rules built into the layout scripts
+     - README; signoff/pending; signoff drc of both cells (whole run)

@@ -1,0 +1,171 @@
+# PYRAC design notes
+
+Each design failure met, with its cause and fix. Figures name the bench and corner that gave them
+(`signoff sim signoff/pyrac.toml BENCH --corner tt`, schematic, this repository's state at the time).
+
+## Comparator offset 8.2 mV at tap 15 (first cut)
+Seen: offset bench, tt, 40 fixed-seed samples: sigma 8.2 mV at tap 15, 4.5 mV at tap 8, 2.8 mV at
+tap 1, against the row's 3.5 mV. First cut: tail 1 um / 0.5 um, latch NMOS and PMOS 1 um x 1 um.
+Cause: with mismatch switched off device group by device group (the kit's mm_ok = 0, in throwaway
+copies), the latch NMOS gave 4.6 mV at tap 15 and 0.7 mV at tap 1; the pair alone 1.9 mV at every
+tap; the latch PMOS, output inverters and precharge devices 0.6 mV or less. At the high taps the
+pair's gate sits far above threshold, the strong tail lets it conduct heavily, and the pair's
+drains fall to where the latch NMOS turn on almost at once: the integration gain that divides the
+latch's offset is below one there.
+Fix: a weak tail (W 0.3 um, L 3 um) that limits the current, so the pair stays near moderate
+inversion at every tap; latch NMOS 3 um x 3 um and PMOS 2 um x 2 um. Offset bench, tt: tail 1/0.5 um
+with the larger latch 4.9 mV; 0.5/2 um 4.2 mV; 0.3/3 um 3.1 mV; 0.3/10 um 2.6 mV (latch NMOS 2 um
+x 2 um in the last three). A wider pair (12 um / 1 um, same area) made it worse, 4.7 mV.
+The weak tail lengthens the decision: decision bench, tt, 19 ns (0.5/2 um), 27 ns (0.3/3 um),
+62 ns (0.3/10 um, over the 50 ns row). 0.3/3 um meets both rows at tt; the slow corner is still to
+be run, and the design target of 2.2 mV (error budget) is not met.
+
+## 'Timestep too small' near a comparator's metastable point
+Seen: offset bench, tt, one sample of 40, at the last bisection trial (vin 7 uV from the trip point):
+ngspice stopped with 'Timestep too small', trouble with node xdut.xcmp.tail.
+Cause: the latch hanging at its balanced point for tens of ns; a numerical stop, not a circuit
+fault (method=trap, reltol 1e-3 or chgtol 1e-16 each ran the same sample through, with trip points
+within one bisection step of each other).
+Fix: chgtol=1e-16 beside method=gear and reltol=1e-4 in the configuration's spice options.
+
+## Output inverter threshold 0.38 vdd, not about 0.3 vdd
+Seen: a DC sweep of the first-cut output inverter (PMOS 0.3 um / 1 um, NMOS 1 um / 0.13 um) at tt
+switched at 0.46 V, 0.38 vdd (DR4 asks for about 0.3 vdd).
+Cause: the PMOS was too strong; the NMOS threshold at L 0.13 um (0.40 V at tt, pyrac.tables)
+bounds the switching point from below.
+Fix: PMOS 0.15 um / 2 um, NMOS 2 um / 0.13 um: 0.32 vdd at tt.
+
+## Ramp bench twice as slow with the encoder in d_cosim
+Seen: 10 clock cycles of the core took 65 s with the encoder's d_cosim against 36 s with
+`set xtrtol=7`.
+Cause: ngspice cuts trtol to 1 over the whole circuit when XSPICE A devices are present.
+Fix: `set xtrtol=7` in the configuration's spice init lines.
+
+## Noise estimate at the latch's balanced point is not the integration phase
+Seen: noise bench, tt, first version: 124 mV input-referred, far above any credible figure.
+Cause, two faults: (1) with ck held high and vin = tap, the DC solution is the latch's balanced
+point, where the latch holds the pair's drains within a few mV of its source: the pair is in triode
+and its gain from vin is small (holding ck at mid-level instead gave figures that moved by three
+decades between 0.6 V and 0.8 V); (2) the bench took the square root of ngspice's integrated noise,
+which ngspice already gives as an rms voltage unless sqrnoise is set.
+Fix: the bench holds the latch nodes at vdd and the pair's drains 0.1 V below it with ideal sources
+on those inner nets (as early in the integration), reads the pair's drain currents through CCVSs,
+and takes inoise_total as it is. Noise sim tt: 17 nV/rtHz white, 0.088 mV rms from 1 kHz to
+1/(2 t_int) = 27 MHz. The cross-check against a seeded transient (PYRAC design review, Suspected)
+is still to run.
+
+## Decision slowest at the fast corner, and 40 ns against the 20 ns target
+Seen: decision bench at each corner (after the threshold fix below): 30.3 ns tt, 37.4 ns slow, 39.9 ns fast; the row's
+limit is 50 ns, the architecture's target 20 ns at slow.
+Cause, as far as read: the weak tail (0.3 um / 3 um) chosen for offset sets the integration and the
+latch's current; at 70 C its current falls with mobility, and the low-threshold output inverter's
+weak PMOS (0.15 um / 2 um) adds its rise time. Not yet split by simulation.
+Fix: none yet; the row is met at every corner. The offset-against-speed trade is the comparator's
+next piece of work (pending: offset-target).
+
+## Slices draw 6.65 uW against an allocation of 4.5 uW
+Seen: power bench, whole run, tt: comparators and hold latches 6.65 uW (allocation 4.0 + 0.5 uW),
+ladder 3.68 uW, clock buffer 0.31 uW; total 10.64 uW against the 12 uW row.
+Cause: the larger latch devices (NMOS 3 um x 3 um, PMOS 2 um x 2 um) chosen against offset add
+capacitance that is precharged every cycle, beside the pair's own channel charge (DR7).
+Fix: none needed for the row; the margin to 12 uW is 1.4 uW.
+
+## Bench thresholds fixed at the typical supply
+Seen: reading the decision, noise and offset decks after the first whole run: their levels were
+written as numbers for 1.2 V (vdd/2 = 0.6 V, 0.9 vdd = 1.08 V, 0.1 vdd = 0.12 V). At slow (1.08 V)
+the 'right state' level was the rail itself, at fast (1.32 V) 82 % of it.
+Cause: constants in the decks' control scripts, where the corner's vdd parameter is not visible.
+Fix: every level is now a fraction of v(vdd) read in the run. Decision at slow went from 37.5 ns to
+37.4 ns, at fast from 39.94 ns to 39.91 ns; tt unchanged. The post scripts already took the supply
+from SIGNOFF_VDD; they now fail when it is not set instead of assuming 1.2 V.
+
+## Slice benches with an ideal clock and no load on t (second review of the first cut, part 1)
+Seen: the offset, decision and noise benches clocked the comparator from an ideal 1 ns source and
+left t and tb unloaded. With the converter's surroundings (benches/slice_in_array.inc: the bench's
+clock through rsrc and pyrac_clkbuf, the clock load of the other fourteen slices and the ck bus on
+ck, the encoder's 42 fF on t), first-cut sizes: decision at slow_hot 50.1 ns (row 50 ns, missed;
+`signoff sim ... decision --corner slow_hot`), 31.8 ns at tt (30.3 ns before); offset sigma at tt
+2.72 mV (3.17 mV before: the clock buffer's slower edge lengthens the integration).
+Cause: the benches measured a comparator that the converter does not have.
+Fix: every slice bench includes benches/slice_in_array.inc; the figures below are all with it.
+
+## Decision margin at low supply, top tap (L4), and power before layout: four attempts
+Targets before drawing (PYRAC architecture, Layout; L3): decision at most 42 ns at every corner and
+crossing, offset sigma at most 2.9 mV (40 samples, tt), power at most 11 uW at tt. "Hand runs" below
+are one evaluation of the schematic slice at tap 15 (or 1) in throwaway decks with the bench's
+surroundings, 1 mV beyond the trip point, ck at vdd/2 to t at 0.9 vdd.
+Seen, first cut with the bench repairs: 50.1 ns at slow_hot. A hand run at ss, 1.08 V, 70 C, tap 15
+split it: the pair's drain at vdd/2 at 8.7 ns, the winning latch node at vdd/2 at 31.6 ns, the
+output inverter at 46.8 ns, t at 50.1 ns. The winning node falls slowly because the latch NMOS,
+sources at the pair's drains, start conducting only when those drains are near the pair's source
+(about 0.57 V under tap 15 at 1.08 V), and all the latch's current flows through the weak tail.
+- Attempt 1, latch NMOS at the same area and four times the W/L (3/3 um to 6/1.5 um). Hand runs at
+  slow_hot, tap 15: 3/3 um 50.1 ns, 4.5/2 um 40.5 ns, 6/1.5 um 36.9 ns (beside: output inverter PMOS
+  0.3/1 um 45.7 ns, tail 0.45/3 um 42.9 ns, latch PMOS 1/2 um 48.3 ns); at ff, 1.08 V, 70 C, tap 15:
+  48.8 ns to 40.5 ns. Offset bench, tt, 40 samples: 2.72 mV (3/3 um) to 1.79 mV (6/1.5 um). Power
+  bench, tt: 11.23 uW (ladder 3.68, slices 7.05, clock buffer 0.50), over the 11 uW target. Decision
+  at ff, 1.08 V, 70 C stayed within 1.5 ns of the 42 ns target.
+- Attempt 2, tail 0.3/3 um to 0.4/3 um: hand runs at tap 15, 32.9 ns (ff, 1.08 V, 70 C) and 31.7 ns
+  (slow_hot); offset 1.93 mV.
+- Attempt 3, for leakage (below): tail as two 0.4/1.5 um in series, clock buffer's I2 PMOS 4/0.3 um
+  and NMOS 1/0.13 um, hold latch NMOS at L 0.13 um and PMOS at L 0.3 um: decision bench at slow_hot
+  34.8 ns; offset 2.09 mV; power 11.29 uW (clock buffer 0.58 uW), still over 11 uW.
+- Attempt 4, for power: the latch nodes' capacitance, precharged every cycle, is most of the slices'
+  power. A hand run of one slice toggling every cycle at tt: 0.491 uW with latch NMOS 6/1.5 um and
+  PMOS 2/2 um, 0.434 uW at NMOS 4/1.5 um, 0.407 uW at NMOS 4/1.5 um and PMOS 1.5/1.5 um (first-cut
+  3/3 um NMOS: 0.494 uW). Offset, tt, 40 samples: 2.30 mV at 4/1.5 um with either PMOS. A larger
+  R_seg (5 kohm) would also have met 11 uW, but the error budget's DNL line, closed at 15.60 mV of
+  15.625 mV with its allocations, does not close with its residual (scripts/error_budget.py stops:
+  no pair area up to 60 um2 meets the DNL line); the ladder stays at 4 kohm.
+Result (cells as committed): decision bench 19.9 ns tt, 25.4 ns slow, 26.3 ns fast, 32.0 ns
+slow_hot (`signoff sim signoff/pyrac.toml decision --corner tt,slow,fast,slow_hot`); offset sigma
+2.30 mV at tt; power: see the power note below. The 2.2 mV budget line for offset is not met
+(pending: offset-target); the 2.9 mV target is.
+
+## Leakage at fast: 100 nA against the 50 nA stretch row (DR8)
+Seen: leakage bench, fast, first cut: 100 nA. Split by block with hand runs at ff, 1.32 V, 70 C,
+each block alone in its rest state: clock buffer 9.35 nA, each comparator 3.35 nA (50 nA for
+fifteen), each hold latch 2.79 nA (42 nA).
+Cause: the kit's NMOS off current at ff, 70 C grows with length (per um of width: 1.1 nA at L
+0.13 um, 3.1 at 0.2 um, 7.7 at 0.5 um, 3.9 at 3 um; the halo implant lowers the threshold of longer
+devices), so the hold latch's L 0.2 um, chosen to cut leakage, raised it; its PMOS leaks less with
+length (2.5 nA/um at 0.13 um, 0.30 at 0.3 um). The clock buffer's I2 PMOS, 4 um at 0.13 um, is off
+at rest with vdd across it. In the comparator the tail (one 0.4/3 um NMOS, off) leaks 1.5 nA and
+the output inverters' NMOS (2/0.13 um, on at rest) 1.7 nA of gate current.
+Fix (the paths that cost nothing): hold latch NMOS at L 0.13 um and PMOS at L 0.3 um (2.79 to
+1.12 nA); clock buffer I2 PMOS 4/0.3 um and NMOS 1/0.13 um (9.35 to 1.79 nA); the tail as two
+series 0.4/1.5 um devices (comparator 3.35 to 2.5 nA). Leakage bench, fast: 56.3 nA (clock buffer
+1.8, array 54.5). Not taken: halving the output inverters (PMOS 0.15/4 um, NMOS 1/0.13 um, the
+same switching point) would save about 0.7 nA a comparator, 10 nA in all, for 3.4 ns of decision at
+slow_hot, tap 15 (hand runs, 32.0 to 35.4 ns). The stretch row stays unmet (pending: leakage-stretch).
+
+## Layout of the slice and the array: failures met while drawing
+Each was seen in signoff's DRC or LVS (`signoff run signoff/pyrac_slice.toml --only drc,lvs,pex`, or
+a trial configuration of the array) and is fixed in layout/pyrac_slice.py or layout/pyrac_array.py.
+- outp open: the kit's 0.15 um PMOS PCell ends its Metal1 strips 20 nm inside the Activ, so a strip
+  extension drawn to the Activ edge missed it. Fix: extensions start from the strip's middle.
+- pSD.b: neighbouring PMOS PCells left pSD notches under 0.31 um. Fix: one pSD over the PMOS row.
+- M1.e: the deck applies it to lines wider than 0.3 um, so a gate pad that diffusion strips pass
+  needs 0.12 um of inset from the poly edges, not 0.10. Fix: PAD_INSET from M1_WIDE_SPACE.
+- M1.d: an ng=2 PCell used as a series pair (tail, NOR PMOS) contacts its middle diffusion with a
+  Metal1 piece under the 0.09 um2 minimum. Fix: that contact and Metal1 removed from the copy.
+- Kit labels: the tap PCells carry texts ("sub!", "well") that became stray ports. Fix: every kit
+  label stripped before placing.
+- Dummies counted as devices: a dummy sharing diffusion with a drain is an extra transistor to LVS,
+  not a shorted dummy. Fix: the pair's dummies have their own Activ with every terminal on vss.
+- ck onto the latch nodes: with the la/lb link beside the ck bus, ck coupled 1.40 fF to la and
+  0.60 fF to lb (extraction). Fix: vss lines on both sides of the la/lb pair; now equal.
+- xb coupled 2.5 fF more to the tail than xa did (against L5) with the pair's straps in the order
+  xa, xb, tail. Fix: the order vss, xa, tail, xb, vss, both dummies' Metal1 raised alike: 0.1 fF
+  between xa and xb.
+- The array's end dummy (L2): the slice leaves the tail's middle diffusion bare, so the dummy's two
+  tail devices were not shorted (LVS: 182 NMOS in the layout against 180); each NOR's PMOS and NMOS
+  gates are one poly, so no gate could sit on both rails; Metal1 plates over 10 um need 0.6 um to
+  their neighbours (M1.f). Fix: the dummy contacts the middle diffusion, cuts the NOR gates' poly, and
+  keeps its plates apart.
+- Estimated wire loads were low: the drawn array's extraction gives 388 fF on vin (estimate 126 fF),
+  165 fF on ck (135 fF) and about 28 fF a tap (7 fF), beside 30 pF and 2 pF; the schematic's
+  estimates are gone with the drawing.
+- A larger latch NMOS change than the layout script's floorplan allows (L 1.5 to 0.15 um, or the
+  tail at 0.15 um wide) breaks DRC and LVS: the script redraws moderate size changes only, and a
+  change of sizes is checked by the slice's configuration before anything else.
