@@ -26,8 +26,11 @@ Xdut vin refp refn clk ckb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vd
 + v(t14) v(t15) v(xdut.xarr.tap1) v(xdut.xarr.tap2) v(xdut.xarr.tap3) v(xdut.xarr.tap4) v(xdut.xarr.tap5)
 + v(xdut.xarr.tap6) v(xdut.xarr.tap7) v(xdut.xarr.tap8) v(xdut.xarr.tap9) v(xdut.xarr.tap10) v(xdut.xarr.tap11)
 + v(xdut.xarr.tap12) v(xdut.xarr.tap13) v(xdut.xarr.tap14) v(xdut.xarr.tap15) v(d0) v(d1) v(d2) v(d3)
-* tstep 20 ns: the largest step in the quiet precharge; the clock's breakpoints force fine steps at the edges
-.tran 20n {t0 + nstep*tper}
+* tstep 20 ns; the clock's breakpoints force fine steps at the edges. The largest step is 5 ns: with
+* the default (20 ns), 3 of 8 ramps stopped with 'Timestep too small' at a rising clock edge; with
+* 5 ns the two slow_hot instances that stopped ran through, in about 1.7 times the run time (design
+* notes, ramp)
+.tran 20n {t0 + nstep*tper} 0 5n
 .control
 run
 write ramp.raw

@@ -169,3 +169,29 @@ a trial configuration of the array) and is fixed in layout/pyrac_slice.py or lay
 - A larger latch NMOS change than the layout script's floorplan allows (L 1.5 to 0.15 um, or the
   tail at 0.15 um wide) breaks DRC and LVS: the script redraws moderate size changes only, and a
   change of sizes is checked by the slice's configuration before anything else.
+
+## Ramp: 'Timestep too small' at a clock edge in some mismatch instances
+Seen: the first whole spec run on the extracted array (signoff's faults check, its clean run,
+2026-12-24 01:31 to 01:46 UTC): 3 of the 8 ramps stopped with 'Timestep too small' exactly at a
+rising clock edge (tt sample 2 at 31 us, slow_hot sample 1 at 19 us, slow_hot sample 2 at 77 us;
+ngspice: "trouble with node t1" with every node saved). The schematic array stopped the same way at
+slow_hot sample 2 (92 us; `signoff sim ... ramp --corner slow_hot --schematic`). The five other ramps
+gave DNL 0.146 to 0.22 LSB, INL up to 0.17 LSB, kick up to 0.012 LSB and no missing code.
+Tried on copies of the stopped decks (each a change of the configuration's gear, reltol 1e-4,
+chgtol 1e-16, trtol 7): gmin 1e-11 or 1e-10, rshunt 1e12 or 1e10, vntol 1e-7 or 1e-8 with abstol
+1e-13, reltol 1e-5, maxord 2, itl4 100, chgtol 1e-18 to 1e-13, trtol 1, 3, 20 or 50, KLU, a 2 ns clock
+edge, no encoder, hold latch at L 0.2 um: slow_hot sample 1 still stopped at 19 us (or later, at
+33 us to 129 us). reltol 1e-3 and method=trap ran tt sample 2 through (DNL 0.2222, INL 0.1481 LSB,
+the same with both); trtol 20 with chgtol 1e-13 ran slow_hot sample 1 through with the same trip
+points as that instance with the first cut's clock buffer (DNL 0.156, INL 0.174 LSB), but stopped
+slow_hot sample 2 at 77 us. A 5 ns or 1 ns maximum step got slow_hot sample 1 past 19 us at several
+times the run time.
+Cause: not found. A numerical stop of the transient at a breakpoint, not a wrong conversion: every
+instance that ran converts with all fifteen trip points, and each stopped instance ran through under
+some setting with the same figures. It appeared with this issue's circuit (the first cut's six ramps
+ran through), so a change of the comparator, hold latch or clock buffer made it reachable.
+Fix: the ramp's largest time step is 5 ns (`.tran 20n ... 0 5n` in benches/ramp.sp). On copies of
+the stopped decks, both slow_hot samples then ran through (DNL 0.156 and 0.222 LSB, INL 0.174 and
+0.241 LSB, kick 0.0125 LSB, no missing code), in 823 and 832 s with four runs side by side; extra
+breakpoints 10 ns and 2 ns before each clock edge did the same in the same time. The whole run's
+ramps (README) are the check on all eight instances.
