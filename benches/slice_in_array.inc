@@ -9,7 +9,8 @@ Xbuf clk ck ckb vdd 0 pyrac_clkbuf
 * 13.0 fC on the rising and 15.4 fC on the falling edge at tt, 1.2 V (a transient of the schematic
 * slice from an ideal 1 ns clock): 10.8 and 12.8 fF, taken as 13 fF a slice, 14 x 13 fF = 182 fF.
 Cck14 ck 0 182f
-* the ck bus across the array, as cells/pyrac_array.sp estimates it: 750 um at 0.18 fF/um, 135 fF.
+* the ck bus across the array: 750 um at 0.18 fF/um, 135 fF (an estimate; the drawn array's
+* extraction gives 165 fF of wiring on ck over all seventeen slice pitches, this slice's included).
 Cwck ck 0 135f
 * the encoder's input load on t, as benches/encoder_cosim.inc estimates it: 42 fF.
 Cenc t 0 42f

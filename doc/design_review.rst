@@ -6,7 +6,7 @@ DR11 and its suspected cases), the plan's second review (two cases), the review 
 corner plan (L1 to L5), and the review of the first cut (items 1 to 8 of the issue that closed the
 corners and drew the slice and the array). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it with its figure. "Whole run" is the run
-named in the README's results (RUNNAME); "crossings" is doc/crossings.md's run; "hand run" is a
+named in the README's results (`make signoff` of 2026-12-24, 03:26 to 03:54 UTC, commit 5ddf947); "crossings" is doc/crossings.md's run; "hand run" is a
 throwaway deck named in doc/design-notes.md. A row covered by a part not built yet is on
 signoff/pending as well.
 
@@ -28,26 +28,26 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - high
      - evaluate 100 ns of 1 us; R_seg 4 kohm, Ctap 2 pF
      - ramp bench kick_lsb at four corners and the array's kick bench, extracted array (whole run):
-       KICKFIG
+       ramp kick_lsb at most 0.017 LSB (slow), kick bench at most 0.022 LSB (slow)
    * - DR2
      - vin had no capacitance against fifteen gates' charge; comparator 15 could miss the ramp
      - high
      - Cvin = Ctap in every slice; ramp from refn - LSB/2 to refp + LSB/2
      - ramp bench prints vin_dip_mv, tap_dip_mv, dip_difference_mv; missing_codes row (whole run):
-       DIPFIG
+       vin dip 5.2 to 11.6 mV and tap dip 5.1 to 11.0 mV at the decision, their difference at most 5.2 mV (fast); missing_codes 0 in all eight ramps
    * - DR3
      - DNL is a difference of two trip points: offset and kickback rows met do not meet DNL
      - medium
      - budget lines per trip point and per DNL; pair W L 12 um2
      - doc/error-budget.md (scripts/error_budget.py); offset sigma on the extracted slice, 200
-       samples (doc/offset-200.md): OFF200FIG, inside the 2.2 mV allocation
+       samples (doc/offset-200.md): 1.94 mV, 95 % interval 1.77 to 2.16 mV, inside the 2.2 mV allocation
    * - DR4
      - both latch nodes dip together; balanced inverters set and reset the hold latch at once, and
        a decision time on the common mode passes a late comparator
      - high
      - output inverters at a low switching point (0.32 vdd tt, 0.39 vdd slow); decision timed to
        the hold latch's right state at the rails; ckb before ck falls
-     - decision row on the extracted slice at four corners (whole run): DECFIG; hand runs: the
+     - decision row on the extracted slice at four corners (whole run): 23.8 ns tt, 28.8 ns slow, 30.1 ns fast, 36.3 ns slow_hot; hand runs: the
        losing node dips to 0.47 vdd at slow, tap 1 (design notes)
    * - DR5
      - the model sampled the input at the decision time
@@ -63,19 +63,19 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - comparator power without the pair's channel charge
      - low
      - power bench: V x I at VDD, REFP, REFN, each block's share
-     - power row, extracted array (whole run): POWFIG
+     - power row, extracted array (whole run): 10.56 uW at tt (ladder 3.68, slices 6.28, clock buffer 0.60 uW)
    * - DR8
      - leakage over the stretch row; a bench starting clock-stopped leaves latches at midpoint
      - low (stretch)
      - leakage bench clocks, stops, checks every latch at a rail; per-block shares; the free
        leakage paths cut (design notes, leakage)
-     - leakage row at fast, extracted array (whole run): LEAKFIG, stretch row unmet (pending:
+     - leakage row at fast, extracted array (whole run): 55.0 nA (clock buffer 1.8, array 53.2 nA; 100 nA in the first cut), stretch row unmet (pending:
        leakage-stretch)
    * - DR9
      - simulation budget undercounted
      - medium
      - the whole run's core-minutes recorded each issue
-     - whole run: BUDGETFIG
+     - whole run: 181 core-minutes against 150, 28 min on 8 cores; the eight ramps most of it (pending: sim-budget)
    * - DR10
      - the 1/8-LSB ramp grid moves each DNL by up to 1/8 LSB
      - low
@@ -85,17 +85,17 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - no corner pairs fast devices with slow passives
      - medium
      - one kick run at ff, 1.32 V, 70 C, wcs passives, and at ss, 1.08 V, 0 C, bcs passives
-     - crossings: DR11FIG
+     - crossings: kick 0.019 LSB at ff, 1.32 V, 70 C, wcs and 0.0045 LSB at ss, 1.08 V, 0 C, bcs, both under the slow corner's 0.022 LSB: no fifth corner; a ramp at ff/wcs was not run
    * - suspected: the pair at tap 1 near threshold at slow
      - decision and aperture stretched at tap 1, slow
      - medium
      - none needed: the pair's Vt at ss, 0 C is 0.25 V (pyrac.tables), moderate inversion at 0.58 V
-     - decision bench prints each tap; tap 1 is not the worst tap at slow (whole run)
+     - decision bench prints each tap: at slow, tap 1 26.4 ns, tap 15 28.8 ns, the worst (whole run)
    * - suspected: .noise on a clocked comparator may be far off
      - the noise row passes on a wrong estimate
      - low (stretch)
      - cross-check against a seeded transient
-     - not run yet (pending: noise-crosscheck); noise row, extracted slice: NOISEFIG
+     - not run yet (pending: noise-crosscheck); noise row, extracted slice: at most 0.125 mV (fast)
    * - second review, case 1
      - extracted-array rows ran on a hand-written array of extracted slices
      - high
@@ -114,38 +114,38 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - one discrete rhigh per slice of the schematic's W and L, joined by metal, the tap on a stub
        from the head contact; Rtop a discrete rhigh in the right dummy
      - layout/pyrac_slice.py, layout/pyrac_array.py; LVS of both (whole run); kickback on the
-       extracted array (whole run): KICKFIG
+       extracted array (whole run): ramp kick_lsb at most 0.017 LSB (slow), kick bench at most 0.022 LSB (slow)
    * - L2
      - end dummies tied to vss turn their PMOS fully on: 0.6 to 1.4 mW
      - high
      - every NMOS terminal of a dummy on vss, every PMOS terminal on vdd
      - array LVS drops them as shorted dummies (whole run); power row on the extracted array:
-       POWFIG
+       10.56 uW at tt (ladder 3.68, slices 6.28, clock buffer 0.60 uW)
    * - L3
      - a fresh 40-sample draw of a 3.17 mV design exceeds 3.5 mV about one time in five
      - medium
      - schematic offset at most 2.9 mV before drawing: 2.30 mV (design notes, attempt 4)
-     - offset row on the extracted slice (whole run): OFFFIG; 200 samples: OFF200FIG
+     - offset row on the extracted slice (whole run): 2.06 mV; 200 samples: 1.94 mV, 95 % interval 1.77 to 2.16 mV
    * - L4
      - decision at low supply and hot never checked: 47.7 ns at slow_hot on the first cut
      - high
      - slow_hot corner on every every-corner row; latch NMOS 4/1.5 um, tail 0.4/3 um as two
        series devices (design notes, four attempts)
-     - decision row at slow_hot, extracted slice (whole run): DECSH; crossing ff, 1.08 V, 70 C:
-       FFLOWFIG
+     - decision row at slow_hot, extracted slice (whole run): 36.3 ns; crossing ff, 1.08 V, 70 C:
+       32.9 ns
    * - L5
      - a single-row ABBA pair loads one drain more than the other: 1 to 6 mV of systematic offset
      - medium
      - two islands with dummies at both ends, straps in the order vss, xa, tail, xb, vss
      - extraction: xa 9.02 fF, xb 8.92 fF, 0.1 fF between them (design notes, layout); mean offset
-       at tap 15 over 200 samples: OFFMEAN (doc/offset-200.md)
+       at tap 15 over 200 samples: +0.53 mV, sigma 1.94 mV (doc/offset-200.md)
    * - item 1: the lock changed (slow_hot, power.sndr_db, ramp.missing_codes, two cell limits files)
      - the project's copy differed from the lock: a run judged the old rows
      - high
      - copied with rsync; ramp_post prints missing_codes (pyrac.measure.missing_codes, with a
        known-answer test); the power bench prints sndr_db
      - lock check of each configuration (whole run); missing_codes and sndr_transistor rows:
-       MISSFIG, SNDRFIG
+       0 in all eight ramps, 25.1 dB at tt
    * - item 2: slice benches with an ideal clock and no load on t
      - the benches measured a comparator the converter does not have: 50.1 ns at slow_hot with the
        converter's clock and loads
@@ -177,7 +177,7 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - the pin power hides each reference's term
      - low
      - the row stays the pins' net power; the bench and the README print REFP's and REFN's terms
-     - power bench (whole run): REFPN
+     - power bench (whole run): REFP 7.90 uW, REFN -4.23 uW, net 3.68 uW
    * - item 7: review table in the wrong place
      - the specification keeps it in doc/design_review.rst
      - low
