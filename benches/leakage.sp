@@ -1,8 +1,8 @@
 * PYRAC leakage bench (PYRAC architecture, Measurement definitions, leak_na; DR8).
 * The core is clocked for three cycles with vin at mid-scale, so the hold latches hold both states;
 * then the clock stops low (precharge: every comparator node at vdd). Every hold latch must
-* sit at a rail (each t within 0.1 vdd of a rail at the end of the run); I(VDD) is averaged over 5 us to 15 us of the same transient. A latch off the
-* rails prints no leak_na. The clock buffer and the array (pyrac_core's two instances) have supplies
+* sit at a rail (each t within 0.1 vdd of a rail at the end of the run); I(VDD) is averaged over
+* 5 us to 15 us of the same transient. A latch off the rails prints no leak_na. The clock buffer and the array (pyrac_core's two instances) have supplies
 * of their own, so that each block's share prints (clkbuf_na, array_na); leak_na is their sum.
 * pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
 * schematic too (the configuration's spice include)
