@@ -3,12 +3,13 @@
 #   make converter   ramp and 64-sample sine of the whole converter at typical (tt, 1.2 V, 27 C)
 #   make test        pytest, then `signoff run` of every configuration in signoff/, then the pending list
 #   make crossings   the short benches once at each crossing corner, outside CI: doc/crossings.md
+#   make flow        the encoder through the stock OpenROAD flow, into build/flow
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow
 all: converter
 
 venv: $(VENV)/.done
@@ -31,6 +32,10 @@ build/gds/pyrac_array.gds: layout/pyrac_array.py build/gds/pyrac_slice.gds
 # small plots of the drawn slice and array (doc/layout_slice.png, doc/layout_array.png), by KLayout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
+
+# the encoder through the stock OpenROAD flow on sg13g2_stdcell, into build/flow
+flow:
+	flow/run.sh
 
 converter: venv rtl layout
 	$(SIGNOFF) sim signoff/pyrac.toml ramp --corner tt

@@ -39,23 +39,8 @@ Rin vin_s vin {rsrc}
 * the clock buffer and the array, wired as in pyrac_core
 Xbuf clk ck ckb vdd 0 pyrac_clkbuf
 Xarr vin refp refn ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 pyrac_array
-* the encoder's input load on each t, as benches/encoder_cosim.inc estimates it (42 fF); ckb's
-* register load is left out, ckb being off the array
-Cenc1 t1 0 42f
-Cenc2 t2 0 42f
-Cenc3 t3 0 42f
-Cenc4 t4 0 42f
-Cenc5 t5 0 42f
-Cenc6 t6 0 42f
-Cenc7 t7 0 42f
-Cenc8 t8 0 42f
-Cenc9 t9 0 42f
-Cenc10 t10 0 42f
-Cenc11 t11 0 42f
-Cenc12 t12 0 42f
-Cenc13 t13 0 42f
-Cenc14 t14 0 42f
-Cenc15 t15 0 42f
+* the encoder's input load on each t; ckb's register load is left out, ckb being off the array
+.include encoder_load.inc
 .save v(vin) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(xarr.tap1) v(xarr.tap2) v(xarr.tap3) v(xarr.tap4) v(xarr.tap5) v(xarr.tap6) v(xarr.tap7)
 + v(xarr.tap8) v(xarr.tap9) v(xarr.tap10) v(xarr.tap11) v(xarr.tap12) v(xarr.tap13) v(xarr.tap14)

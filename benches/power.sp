@@ -7,6 +7,7 @@
 * pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
 * schematic too (the configuration's spice include)
 .include encoder_cosim.inc
+.include encoder_load.inc
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param t0=5u tper=1u nsamp=64 fin={31/64/tper} phase=0.04908738521234052
 Vbuf vdd_buf 0 {vdd}
@@ -17,6 +18,8 @@ Vrn refn_s 0 {refn}
 Rrn refn_s refn {rsrc}
 Vck clk_s 0 pulse(0 {vdd} {t0} 1n 1n 100n {tper})
 Rck clk_s clk {rsrc}
+* encoder reset, released 4 us before the first clock
+Vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 Bin vin_s 0 v = {(refp+refn)/2} + {(refp-refn)/2} * sin(2*pi*{fin}*(time - {t0}) + {phase})
 Rin vin_s vin {rsrc}
 * pyrac_core: clock buffer and array

@@ -7,6 +7,7 @@
 * schematic too (the configuration's spice include); the core from here
 .include ../cells/pyrac_core.sp
 .include encoder_cosim.inc
+.include encoder_load.inc
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param lsb={(refp-refn)/16} t0=5u tper=1u nstep=136
 Vdd vdd 0 {vdd}
@@ -17,6 +18,8 @@ Vrn refn_s 0 {refn}
 Rrn refn_s refn {rsrc}
 Vck clk_s 0 pulse(0 {vdd} {t0} 1n 1n 100n {tper})
 Rck clk_s clk {rsrc}
+* encoder reset, released 4 us before the first clock
+Vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 * staircase: step n (0..135) holds from t0 + (n - 0.5) tper to t0 + (n + 0.5) tper, with a 10 ns ramp
 Bin vin_s 0 v = {refn - lsb/2} + {lsb/8} * min({nstep-1}, max(0, floor((time - {t0})/{tper} + 0.5)
 + + min(1, max(0, ((time - {t0})/{tper} + 0.5 - floor((time - {t0})/{tper} + 0.5)) * {tper}/10n)) - 1))

@@ -12,5 +12,5 @@ Cck14 ck 0 182f
 * the ck bus across the array: 750 um at 0.18 fF/um, 135 fF (an estimate; the drawn array's
 * extraction gives 165 fF of wiring on ck over all seventeen slice pitches, this slice's included).
 Cwck ck 0 135f
-* the encoder's input load on t, as benches/encoder_cosim.inc estimates it: 42 fF.
+* the encoder's input load on t, as benches/encoder_load.inc estimates it: 42 fF.
 Cenc t 0 42f

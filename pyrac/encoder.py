@@ -6,13 +6,17 @@ PYRAC architecture, Blocks and ports:
     h[k] = c[k] & ~c[k+1],             c[16] = 0
     code = OR over k of (h[k] ? k : 0)
 
-The register on ckb is not modelled: encode() gives the code that the
-register takes at a rising edge of ckb.
+The register is not modelled: encode() gives the code that the register
+takes at a rising edge of ckb while rst_n is high. rst_n low clears it to 0
+at once, with or without a clock.
 
 A thermometer is given either as a sequence of 15 bits t1..t15, t1 first
 (tap 1, the lowest comparator), or as an int bit mask whose bit k-1 is t[k]
 (so k ones, t1..tk, is the mask 2**k - 1).
 """
+
+import argparse
+from pathlib import Path
 
 import numpy as np
 
@@ -76,3 +80,21 @@ def thermometer(k):
     if not 0 <= k <= N:
         raise ValueError(f"k = {k} is outside 0..15")
     return [1] * k + [0] * (N - k)
+
+
+def write_table(path):
+    """The code of every thermometer mask 0 .. 2**15 - 1 in mask order, one hex digit a line."""
+    codes = encode_array(bits_from_mask(np.arange(1 << N)))
+    Path(path).write_text("".join(f"{code:x}\n" for code in codes))
+    return len(codes)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the encoder model's table of every thermometer")
+    parser.add_argument("--table", required=True, help="file to write")
+    args = parser.parse_args(argv)
+    write_table(args.table)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,23 +1,18 @@
 `timescale 1ns / 1ps
-// pyrac_encoder: the PYRAC thermometer-to-binary encoder (PYRAC architecture,
-// Blocks and ports).
+// pyrac_encoder: the PYRAC thermometer-to-binary encoder. A three-input
+// majority vote corrects single bubbles, the top of the corrected run of ones
+// selects a ROM row, and the code is registered on clk (the clock buffer's
+// ckb, which rises at the end of the 100 ns evaluation). rst_n low clears
+// the register at once, with or without a clock; pyrac/encoder.py is the
+// bit-true model.
 //
 //   c[k] = maj(t[k-1], t[k], t[k+1]),  k = 1..15,  t[0] = 1, t[16] = 0
-//          three-input bubble correction: one wrong bit with both
-//          neighbours agreeing is outvoted
-//   h[k] = c[k] & ~c[k+1],  c[16] = 0
-//          one-hot: the top of the run of ones
+//   h[k] = c[k] & ~c[k+1],             c[16] = 0
 //   code = OR over k of (h[k] ? k : 0)
-//          a ROM: row k holds the binary value k
-//
-// code is registered on the rising edge of clk, the clock buffer's ckb, which
-// rises at the end of the 100 ns evaluation, after the comparators have decided, and 900 ns before t can
-// change again (PYRAC architecture, Timing). An all-zero thermometer gives 0.
-// No reset: code is unknown until the first clk edge.
-// pyrac/encoder.py is the bit-true model of these equations.
 
 module pyrac_encoder (
     input  logic        clk,
+    input  logic        rst_n,
     input  logic [15:1] therm,  // t1 (tap 1, lowest) .. t15 from the hold latches
     output logic [3:0]  code
 );
@@ -30,18 +25,25 @@ module pyrac_encoder (
     assign t     = {1'b0, therm, 1'b1};
     assign c[16] = 1'b0;
 
+    // bubble correction and one-hot
     for (genvar k = 1; k <= 15; k++) begin : g_bit
         assign c[k] = (t[k-1] & t[k]) | (t[k-1] & t[k+1]) | (t[k] & t[k+1]);
         assign h[k] = c[k] & ~c[k+1];
     end
 
+    // ROM: row k holds k
     always_comb begin
         rom = 4'd0;
         for (int k = 1; k <= 15; k++)
             rom = rom | (h[k] ? 4'(k) : 4'd0);
     end
 
-    always_ff @(posedge clk)
-        code <= rom;
+    // The clear is asynchronous because the MCU's reset may come with the
+    // clock stopped: a synchronous one would keep the old code until an edge.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            code <= 4'd0;
+        else
+            code <= rom;
 
 endmodule

@@ -1,11 +1,13 @@
 """The PYRAC encoder: RTL build, synthesis without latches, d_cosim in ngspice
-against the bit-true model, and the model on known cases.
+against the bit-true model, the model on known cases, its table and the
+encoder bench's reading of it, and the flow bench's readers of the flow's reports.
 
 Run from anywhere with the project's Python:
     .venv/bin/python -m pytest tests/test_encoder.py
 A missing make, iverilog, yosys or ngspice fails these tests: none is skipped.
 """
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -18,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pyrac.encoder import (N, bits_from_mask, encode, encode_array,  # noqa: E402
-                           thermometer)
+                           main, thermometer, write_table)
 
 VVP = ROOT / "build" / "rtl" / "pyrac_encoder.vvp"
 INC = ROOT / "benches" / "encoder_cosim.inc"
@@ -30,6 +32,7 @@ PERIOD = 200e-9
 EDGE = 150e-9          # ckb rises at EDGE + n PERIOD
 READ_AFTER = 30e-9     # d3..d0 read this long after an edge
 READ_BEFORE = 2e-9     # and this long before the next edge
+RESET = (1250e-9, 1300e-9)   # rst_n low between edges 5 and 6, ckb low
 
 
 def need(tool):
@@ -59,7 +62,9 @@ def test_rtl_synthesises_without_latch():
     make("rtl-synth")
     stat = (ROOT / "build" / "rtl" / "pyrac_encoder_stat.txt").read_text()
     assert "DLATCH" not in stat.upper()
-    assert "$_DFF_P_" in stat, "the output register is missing"
+    # flip-flops on the rising edge with an asynchronous active-low clear to 0
+    assert "$_DFF_PN0_" in stat, "the output register with its asynchronous clear is missing"
+    assert "$_DFF_P_ " not in stat and "$_SDFF" not in stat, "a register without the asynchronous clear"
 
 
 # (b) d_cosim in ngspice against the model
@@ -113,6 +118,16 @@ def test_cosim_codes_follow_the_model():
     rises = t[1:][ckb[1:] & ~ckb[:-1]]
     assert len(rises) == 8, rises
 
+    # rst_n as the deck drew it: low from 0, released before the first edge, low again between edges
+    rst = w["v(rst_n)"] > vdd / 2
+    assert not rst[0]
+    falls = t[1:][~rst[1:] & rst[:-1]]
+    assert len(falls) == 1 and abs(falls[0] - RESET[0]) < 2e-9, falls
+
+    def code_at(when):
+        d = bits(when, dnames)
+        return 8 * d[0] + 4 * d[1] + 2 * d[2] + d[3]
+
     seen, previous = [], None
     for n, edge in enumerate(rises):
         assert abs(edge - (EDGE + n * PERIOD)) < 2e-9
@@ -126,12 +141,18 @@ def test_cosim_codes_follow_the_model():
         d = bits(edge + READ_AFTER, dnames)
         got = 8 * d[0] + 4 * d[1] + 2 * d[2] + d[3]
         assert got == want, (n, "".join(map(str, therm)), got, want)
-        # the register holds the last code while t has already changed
+        # the register holds the last code while t has already changed, or 0 after a reset
         if previous is not None:
-            d = bits(edge - READ_BEFORE, dnames)
-            held = 8 * d[0] + 4 * d[1] + 2 * d[2] + d[3]
-            assert held == previous, (n, held, previous)
+            held = code_at(edge - READ_BEFORE)
+            cleared = rises[n - 1] < RESET[0] < edge
+            assert held == (0 if cleared else previous), (n, held, previous)
         previous = want
+
+    # the clear between edges: code 15 before, 0 from a few ns after rst_n falls, with ckb low
+    assert code_at(RESET[0] - 5e-9) == 15
+    assert not value_at(w["v(ckb)"], t, RESET[0]) > vdd / 2
+    for when in np.arange(RESET[0] + 10e-9, RESET[1], 10e-9):
+        assert code_at(when) == 0, when
 
     # the deck covers what it claims: all zero, all one, bubbles below and above
     assert thermometer(0) in seen and thermometer(15) in seen
@@ -211,3 +232,128 @@ def test_model_rejects_what_is_not_a_thermometer():
     for bad in ([0] * 14, [0] * 16, [2] + [0] * 14, 1 << N, -1):
         with pytest.raises(ValueError):
             encode(bad)
+
+
+# (d) the model's table and the encoder bench's reading of it
+
+def mask_of(bits):
+    return sum(bit << i for i, bit in enumerate(bits))
+
+
+def test_table_holds_every_pattern_in_mask_order(tmp_path):
+    path = tmp_path / "table.hex"
+    main(["--table", str(path)])
+    text = path.read_text()
+    assert text.endswith("\n")
+    lines = text.split("\n")[:-1]
+    assert len(lines) == 1 << N
+    assert all(len(line) == 1 and line in "0123456789abcdef" for line in lines)
+    assert lines[0] == "0" and lines[0x7FFF] == "f"
+    assert lines[(1 << 8) - 1] == "8"
+    assert lines[mask_of([1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0])] == "a"
+    assert lines[mask_of([1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0])] == "f"
+    assert lines[mask_of([0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0])] == "1"
+
+
+def load_bench(name="encoder_bench"):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_rejects_a_missing_short_long_or_garbled_table(tmp_path):
+    need("iverilog")
+    need("vvp")
+    bench = load_bench()
+    image = bench.compile_bench(bench.EXHAUSTIVE, tmp_path / "exhaustive.vvp", tmp_path)
+    good = tmp_path / "good.hex"
+    write_table(good)
+    assert bench.exhaustive(image, good, tmp_path)[0] == (1 << N, 0)
+
+    lines = good.read_text().splitlines(keepends=True)
+    assert lines[100] == "7\n"
+    cases = {
+        "short": lines[:-1],
+        "long": lines + ["0\n"],
+        "garbled": lines[:100] + ["g\n"] + lines[101:],
+        "two digits": lines[:100] + ["07\n"] + lines[101:],
+        "no last newline": lines[:-1] + [lines[-1].strip()],
+    }
+    for name, content in cases.items():
+        bad = tmp_path / f"{name}.hex"
+        bad.write_text("".join(content))
+        with pytest.raises(bench.BenchError):
+            bench.exhaustive(image, bad, tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.exhaustive(image, tmp_path / "missing.hex", tmp_path)
+
+    # a wrong code is a comparison that fails, once
+    wrong = tmp_path / "wrong.hex"
+    wrong.write_text("".join(lines[:100] + ["5\n"] + lines[101:]))
+    assert bench.exhaustive(image, wrong, tmp_path)[0] == (1 << N, 1)
+
+
+def test_bench_rejects_unparsed_or_unfinished_output():
+    bench = load_bench()
+    forms = bench.EXHAUSTIVE_LINES
+    done = "exhaustive patterns 32768 failures 0\nexhaustive end\n"
+    assert bench.parse(done, forms, "exhaustive") == (32768, 0)
+    failed = "exhaustive fail registered pattern 00000063 code 7 want 5\n" \
+             "exhaustive patterns 32768 failures 1\nexhaustive end\n"
+    assert bench.parse(failed, forms, "exhaustive") == (32768, 1)
+    for bad in ("",
+                "exhaustive patterns 32768 failures 0\n",
+                done + "WARNING: a message\n",
+                "a message\n" + done,
+                "exhaustive patterns 32768 failures 1\nexhaustive end\n",
+                done + done):
+        with pytest.raises(bench.BenchError):
+            bench.parse(bad, forms, "exhaustive")
+
+
+# (e) the flow bench's readers
+
+LYRDB_ITEM = "<item><category>'{}'</category><cell>pyrac_encoder</cell><values>" \
+             "<value>polygon: (0,0;0,160;160,160;160,0)</value></values></item>\n"
+
+
+def test_flow_bench_reads_metrics_and_rejects_garbled_ones(tmp_path):
+    flow = load_bench("flow_bench")
+    path = tmp_path / "6_report.json"
+    path.write_text('{"finish__timing__setup__ws": 42.5, "finish__timing__hold__ws": "n/a"}')
+    assert flow.metric(path, "finish__timing__setup__ws") == 42.5
+    for key in ("finish__timing__hold__ws", "finish__timing__drv__max_slew"):
+        with pytest.raises(flow.BenchError):
+            flow.metric(path, key)
+    path.write_text('{"finish__timing__setup__ws": 42.5')
+    with pytest.raises(flow.BenchError):
+        flow.metric(path, "finish__timing__setup__ws")
+    with pytest.raises(flow.BenchError):
+        flow.metric(tmp_path / "missing.json", "finish__timing__setup__ws")
+
+
+def test_flow_bench_counts_drc_markers_by_rule(tmp_path):
+    flow = load_bench("flow_bench")
+    deck = tmp_path / "deck.lydrc"
+    deck.write_text('if $densityRules\n\t-> do\n\t    M1_density.ext_without_density(0.35 .. 0.6)\n'
+                    '\tend.().output("M1.j/k", "Global Metal1 density")\nend\n'
+                    '-> do\n    M1_Nsram.ext_space(0.18.um)\nend.().output("M1.b", "Metal1 space")\n')
+    assert flow.density_rules(deck) == {"M1.j/k"}
+    lyrdb, count = tmp_path / "6_drc.lyrdb", tmp_path / "6_drc_count.rpt"
+    lyrdb.write_text("<items>\n" + LYRDB_ITEM.format("M1.j/k") + LYRDB_ITEM.format("M1.b") + "</items>\n")
+    count.write_text("2\n")
+    assert flow.drc_markers(lyrdb, count) == ["M1.j/k", "M1.b"]
+    for bad in ("3\n", "", "two\n"):
+        count.write_text(bad)
+        with pytest.raises(flow.BenchError):
+            flow.drc_markers(lyrdb, count)
+    count.write_text("1\n")
+    lyrdb.write_text("<items>\n<item><values><value>x</value></values></item>\n</items>\n")
+    with pytest.raises(flow.BenchError):
+        flow.drc_markers(lyrdb, count)
+    with pytest.raises(flow.BenchError):
+        flow.drc_markers(tmp_path / "missing.lyrdb", count)
+    deck.write_text('-> do\n    M1_Nsram.ext_space(0.18.um)\nend.().output("M1.b", "Metal1 space")\n')
+    with pytest.raises(flow.BenchError):
+        flow.density_rules(deck)

@@ -6,6 +6,8 @@
 * One pattern a 200 ns period: t changes 20 ns into period n, ckb rises at
 * 150 ns and samples it, d3..d0 are read at 180 ns, and just before the next
 * ckb edge they must still hold the last code while t has already moved on.
+* rst_n is low from 0 to 100 ns, and again from 1250 to 1300 ns between two
+* edges with ckb low: the code must fall to 0 then, not at the next edge.
 *
 *   n  t1 .. t15         code  case
 *   0  000000000000000     0   all zero
@@ -21,6 +23,7 @@
 .include $ROOT/benches/encoder_cosim.inc
 
 vckb ckb 0 pulse(0 {vdd} 150n 1n 1n 50n 200n)
+vrst rst_n 0 pwl(0 0 100n 0 101n {vdd} 1250n {vdd} 1251n 0 1300n 0 1301n {vdd})
 
 vt1  t1  0 pwl(0 0 220n 0 221n {vdd} 1420n {vdd} 1421n 0)
 vt2  t2  0 pwl(0 0 420n 0 421n {vdd} 1420n {vdd} 1421n 0)
@@ -48,9 +51,9 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5n 1.6u
 eprint enc_d3 enc_d2 enc_d1 enc_d0
-linearize v(ckb) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9)
+linearize v(ckb) v(rst_n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9)
 + v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(d3) v(d2) v(d1) v(d0)
-wrdata encoder_cosim.dat v(ckb) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+wrdata encoder_cosim.dat v(ckb) v(rst_n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 + v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -1,0 +1,41 @@
+# The PYRAC encoder through the stock OpenROAD flow on sg13g2_stdcell. flow/run.sh passes PYRAC_ROOT
+# (the project root) and WORK_HOME.
+export DESIGN_NAME     = pyrac_encoder
+export DESIGN_NICKNAME = pyrac_encoder
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PYRAC_ROOT)/rtl/pyrac_encoder.sv
+export SDC_FILE           = $(PYRAC_ROOT)/flow/constraint.sdc
+export PYRAC_SDC          = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# Both corners at once, so that repair sees both: the kit's slow (1.08 V, 125 C) and fast
+# (1.32 V, -40 C) libraries, wider than PYRAC's 1.08 to 1.32 V and 0 to 70 C.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# The platform's power grid needs 25 um from core to die for its ring, and a core wide enough for
+# its TopMetal1 straps: with CORE_UTILIZATION alone the core came out 45 um wide and pdn.tcl stopped
+# (PDN-0185).
+export DIE_AREA      = 0 0 160 160
+export CORE_AREA     = 25 25 135 135
+export PLACE_DENSITY = 0.35
+
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' grid, and 30 % of each routing layer held back in global routing
+export MAKE_TRACKS   = $(PYRAC_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(PYRAC_ROOT)/flow/fastroute.tcl
+
+# ckb's waveform, lost at global route
+export POST_GLOBAL_ROUTE_TCL = $(PYRAC_ROOT)/flow/post_global_route.tcl
+
+# no decap cells in the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES = 1

@@ -195,3 +195,42 @@ the stopped decks, both slow_hot samples then ran through (DNL 0.156 and 0.222 L
 0.241 LSB, kick 0.0125 LSB, no missing code), in 823 and 832 s with four runs side by side; extra
 breakpoints 10 ns and 2 ns before each clock edge did the same in the same time. The whole run's
 ramps (README) are the check on all eight instances.
+
+## Encoder bench: a reset by a declaration's initial value is no event
+Seen: first run of benches/encoder_exhaustive_tb.sv: one failure, code unknown before the first
+clock edge, with rst_n declared `logic rst_n = 1'b0`.
+Cause: a variable's initial value is set at time 0 without a negedge, so the asynchronous clear
+never fired and the register stayed unknown until the first edge.
+Fix: the testbench starts rst_n high and drives it low at 1 ns. The reset testbench starts every
+input unknown, where the step from unknown to 0 is a negedge.
+
+## Flow: the final report timed a clock high for half the period
+Seen: first run of the flow bench: setup slack 398.8 ns, where the therm paths have about 43 ns
+(55 ns of input delay against the rising edge 100 ns after the falling one). 4_cts.sdc still held
+ckb's waveform {100 1000}; 5_1_grt.sdc and 6_final.sdc held the period alone.
+Cause: at the end of global route the stock flow's write_ref_sdc.tcl creates the clock again from
+its period, so routing, its repair and the final report timed ckb high from 0 to 500 ns.
+Fix: flow/post_global_route.tcl (POST_GLOBAL_ROUTE_TCL) reads the SDC again before 5_1_grt.sdc is
+written: setup slack 43.0 ns at the slow corner. The flow bench fails if 6_final.sdc lacks the
+waveform or the derates.
+
+## Flow: an input edge slower than the library's limit
+Seen: first SDC, with a 5 ns input transition on therm and rst_n: 16 max-slew violations in the
+final report, against the library's 2.5 ns.
+Cause: the 5 ns was an estimate of the hold latch's edge, not a measurement.
+Fix: a hand run of pyrac_holdlatch into 42 fF at ss, 1.08 V, 70 C gave a rising edge of 2.0 ns
+(20 to 80 %, the library's thresholds) and a falling one of 0.6 ns; the SDC takes 2.0 ns, and the
+final report has no slew violation.
+
+## Flow: the kit's density rules on a 160 um macro
+Seen: the flow's KLayout DRC (`make drc`, sg13g2_minimal.lydrc) gave 15 markers, each over the
+whole die and all of them density rules: global Activ, GatPoly, Metal1 to Metal5 and TopMetal
+density, and Activ and Metal coverage in 800 um windows. Detailed routing and check_antennas gave
+none. With the flow's metal fill (USE_FILL = 1) 13 were left, TopMetal1 and TopMetal2 met; the flow
+has no Activ or GatPoly fill.
+Cause: these rules hold for a chip after its fill. The block is 87 cells and filler in a 160 um die
+with 25 um of power ring around the core; the global rules ask 35 % Activ and 15 % GatPoly of it,
+and an 800 um window does not fit in it.
+Fix: none in the block. The flow bench prints these markers apart, as drc_density_markers (the
+rules that the deck runs only with its densityRules switch), and counts every other marker in
+violations. The chip's fill must meet them.
