@@ -1,12 +1,8 @@
-* pyrac_array: the fifteen slices on one ladder, and its top segment (PYRAC architecture, Blocks and ports).
-* Slice k holds segment k from tap k-1 to tap k (tap 0 is refn); Rtop joins tap 15 to refp, so
-* tap k = refn + k (refp - refn)/16. Comparator k trips when vin rises above tap k.
-* pyrac_slice is a cell that signoff supplies (schematic or extracted); this file never includes it.
-* Drawn by layout/pyrac_array.py with one dummy slice at each end (every NMOS terminal on vss, every
-* PMOS terminal on vdd: off and shorted, so LVS drops them; design review L2); its extraction carries
-* the wiring, so this schematic has no estimated wire loads left (they were 126 fF on vin, 135 fF on
-* ck and 7 fF a tap; the drawn array's extraction gives 388 fF, 165 fF and about 28 fF).
+* PYRAC array: fifteen slices on one ladder from refn to refp; tap k = refn + k (refp - refn)/16
+* The slices come from signoff (schematic or extracted), so this file includes no cell.
 .subckt pyrac_array vin refp refn ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
+
+* slices
 Xs1 vin refn tap1 ck t1 tb1 vdd vss pyrac_slice
 Xs2 vin tap1 tap2 ck t2 tb2 vdd vss pyrac_slice
 Xs3 vin tap2 tap3 ck t3 tb3 vdd vss pyrac_slice
@@ -22,7 +18,10 @@ Xs12 vin tap11 tap12 ck t12 tb12 vdd vss pyrac_slice
 Xs13 vin tap12 tap13 ck t13 tb13 vdd vss pyrac_slice
 Xs14 vin tap13 tap14 ck t14 tb14 vdd vss pyrac_slice
 Xs15 vin tap14 tap15 ck t15 tb15 vdd vss pyrac_slice
-* Rtop: the sixteenth segment, a discrete rhigh of each slice's size, drawn in the right dummy where every
-* slice has its segment, so all sixteen have the same surroundings (design review L1).
+
+* top segment
+* The sixteenth segment, a discrete rhigh of each slice's size. It is drawn in the right end dummy,
+* where every slice has its segment, so all sixteen have the same surroundings.
 XRtop tap15 refp vss rhigh w=3e-6 l=8.47e-6 b=0 m=1
+
 .ends pyrac_array

@@ -195,3 +195,17 @@ the stopped decks, both slow_hot samples then ran through (DNL 0.156 and 0.222 L
 0.241 LSB, kick 0.0125 LSB, no missing code), in 823 and 832 s with four runs side by side; extra
 breakpoints 10 ns and 2 ns before each clock edge did the same in the same time. The whole run's
 ramps (README) are the check on all eight instances.
+
+## Hand-run figures behind the cells' sizes
+The cells' comments give each device group's reason in a line or two; the figures behind them, from
+hand runs of the schematic slice in throwaway decks with the benches' surroundings, are kept here.
+- Ladder segment: rhigh at tt is 53 ohm + 465.8 ohm/um x L at W 3 um (pyrac.tables), so L 8.47 um
+  gives 4.0 kohm.
+- Output inverters: switching point 0.32 vdd at tt, 0.39 vdd at slow (ss, 1.08 V, 0 C) and 0.25 vdd
+  at fast. At 1 mV beyond the trip point the losing latch node dips to 0.47 vdd at slow, tap 1, its
+  deepest of the corners tried (0.53 to 0.58 vdd elsewhere), so it never crosses the switching point.
+  The outputs drive only the hold latch's two NOR inputs, about 2 fF.
+- Hold latch: the series PMOS pulls t up, with its 42 fF encoder load, 3.6 ns after qb falls at ss,
+  1.08 V, 70 C (decision at tap 15).
+- Clock buffer: the slower rising edge of ck after I2's PMOS went to L 0.3 um moved the decision at
+  tap 15, ff, 1.08 V, 70 C, by less than 1 ns.
