@@ -34,14 +34,13 @@ def main():
     for n, row in enumerate(therm):
         print(f"clock {n}: vin {vin[n] * 1e3:.2f} mV, ones {int(row.sum())}"
               + "".join(f", comparator {k + 1} wrong" for k in np.flatnonzero(wrong[n])))
-    dev = np.abs(before - settled[None, :]) / LSB
-    n, k = np.unravel_index(np.argmax(dev), dev.shape)
-    print(f"kick_edge = {n}")
-    print(f"kick_tap = {k + 1}")
-    print(f"kick_mv = {dev[n, k] * LSB * 1e3:.4f}")
+    kick, edge, tap = measure.kick_worst(before, settled)
+    print(f"kick_edge = {edge}")
+    print(f"kick_tap = {tap + 1}")
+    print(f"kick_mv = {kick * LSB * 1e3:.4f}")
     if np.any(wrong):
         raise SystemExit("the array decided wrongly: no kick_lsb")
-    print(f"kick_lsb = {measure.kick_lsb(before, settled):.5f}")
+    print(f"kick_lsb = {kick:.5f}")
 
 
 if __name__ == "__main__":

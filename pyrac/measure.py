@@ -8,7 +8,7 @@ Plain numpy functions that the benches and the model share:
 - trip_points: trip points and non-monotone steps from the 1/8-LSB ramp.
 - dnl_inl: DNL and INL by the endpoint line, with its gain and offset.
 - quantize, sine_samples, ideal_codes, sndr: the 64-sample coherent record.
-- kick_lsb: tap kickback left at the next evaluation.
+- kick_worst, kick_lsb: tap kickback left at the next evaluation.
 - worst: worst-corner picking for a max or a min limit.
 
 Every function raises on input it cannot measure (NaN, missing trip point,
@@ -425,12 +425,14 @@ def sndr(codes, refp=REFP, refn=REFN, bits=BITS, signal_bin=SNDR_BIN):
 # ---------------------------------------------------------------------------
 # Kickback
 
-def kick_lsb(v_before_edges, v_settled, refp=REFP, refn=REFN, bits=BITS):
-    """Tap kickback left at the next evaluation, in LSB.
+def kick_worst(v_before_edges, v_settled, refp=REFP, refn=REFN, bits=BITS):
+    """The largest tap kickback left at the next evaluation, and where it is.
 
     v_before_edges: v(tap k) 1 ns before each rising CLK edge, [cycles, taps].
     v_settled: v(tap k) at the end of the clock-stopped settling, [taps].
-    kick_lsb = max over cycles and taps of |v_before - v_settled| / LSB.
+    kick = max over cycles and taps of |v_before - v_settled| / LSB.
+    Returns (kick in LSB, cycle index, tap index from 0); the first of equal
+    largest values in row order.
     """
     vb = np.asarray(v_before_edges, dtype=float)
     vs = np.asarray(v_settled, dtype=float)
@@ -440,7 +442,14 @@ def kick_lsb(v_before_edges, v_settled, refp=REFP, refn=REFN, bits=BITS):
     if not (np.all(np.isfinite(vb)) and np.all(np.isfinite(vs))):
         raise ValueError("tap voltages hold NaN or inf")
     lsb = (refp - refn) / 2**bits
-    return float(np.max(np.abs(vb - vs[None, :])) / lsb)
+    dev = np.abs(vb - vs[None, :]) / lsb
+    cycle, tap = np.unravel_index(int(np.argmax(dev)), dev.shape)
+    return float(dev[cycle, tap]), int(cycle), int(tap)
+
+
+def kick_lsb(v_before_edges, v_settled, refp=REFP, refn=REFN, bits=BITS):
+    """Tap kickback left at the next evaluation, in LSB: kick_worst's figure."""
+    return kick_worst(v_before_edges, v_settled, refp, refn, bits)[0]
 
 
 # ---------------------------------------------------------------------------

@@ -232,6 +232,14 @@ def test_kick_lsb():
     before[1, 14] += 0.07 * LSB
     before[2, 3] -= 0.09 * LSB
     assert m.kick_lsb(before, settled) == pytest.approx(0.09, rel=1e-9)
+    kick, cycle, tap = m.kick_worst(before, settled)
+    assert (cycle, tap) == (2, 3) and kick == pytest.approx(0.09, rel=1e-9)
+    # the larger kick first in row order, then last
+    before[0, 7] += 0.12 * LSB
+    assert m.kick_worst(before, settled)[1:] == (0, 7)
+    before[0, 7] = TAPS[7]
+    before[2, 14] += 0.12 * LSB
+    assert m.kick_worst(before, settled)[1:] == (2, 14)
     before[0, 0] = np.nan
     with pytest.raises(ValueError):
         m.kick_lsb(before, settled)
