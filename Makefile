@@ -42,8 +42,17 @@ pytest: venv rtl
 # every configuration in signoff/: the drawn slice and array (DRC, LVS, extraction, their rows), then
 # the converter's rows; each prints its verdict, and the pending list follows
 SIGNOFF_CONFIGS := signoff/pyrac_slice.toml signoff/pyrac_array.toml signoff/pyrac.toml
+# build/signoff/whole-run.txt records the run for the datasheet: its commit, its start and end, and
+# each configuration's processor time (user and system, seconds, GNU time) and elapsed time.
+WHOLE_RUN := build/signoff/whole-run.txt
 signoff: venv rtl layout
-	status=0; for c in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
+	@mkdir -p build/signoff
+	@{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
+	  echo "cores $$(nproc)"; echo "start $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(WHOLE_RUN)
+	status=0; for c in $(SIGNOFF_CONFIGS); do \
+	  /usr/bin/time -a -o $(WHOLE_RUN) -f "config $$c user %U system %S elapsed %e" $(SIGNOFF) run $$c || status=1; \
+	done; \
+	echo "end $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(WHOLE_RUN); \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
