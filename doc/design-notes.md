@@ -234,3 +234,17 @@ and an 800 um window does not fit in it.
 Fix: none in the block. The flow bench prints these markers apart, as drc_density_markers (the
 rules that the deck runs only with its densityRules switch), and counts every other marker in
 violations. The chip's fill must meet them.
+
+## Hand-run figures behind the cells' sizes
+The cells' comments give each device group's reason in a line or two; the figures behind them, from
+hand runs of the schematic slice in throwaway decks with the benches' surroundings, are kept here.
+- Ladder segment: rhigh at tt is 53 ohm + 465.8 ohm/um x L at W 3 um (pyrac.tables), so L 8.47 um
+  gives 4.0 kohm.
+- Output inverters: switching point 0.32 vdd at tt, 0.39 vdd at slow (ss, 1.08 V, 0 C) and 0.25 vdd
+  at fast. At 1 mV beyond the trip point the losing latch node dips to 0.47 vdd at slow, tap 1, its
+  deepest of the corners tried (0.53 to 0.58 vdd elsewhere), so it never crosses the switching point.
+  The outputs drive only the hold latch's two NOR inputs, about 2 fF.
+- Hold latch: the series PMOS pulls t up, with its 42 fF encoder load, 3.6 ns after qb falls at ss,
+  1.08 V, 70 C (decision at tap 15).
+- Clock buffer: the slower rising edge of ck after I2's PMOS went to L 0.3 um moved the decision at
+  tap 15, ff, 1.08 V, 70 C, by less than 1 ns.
