@@ -29,11 +29,15 @@ Xdut vin refp refn clk ckb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vd
 + v(t14) v(t15) v(xdut.xarr.tap1) v(xdut.xarr.tap2) v(xdut.xarr.tap3) v(xdut.xarr.tap4) v(xdut.xarr.tap5)
 + v(xdut.xarr.tap6) v(xdut.xarr.tap7) v(xdut.xarr.tap8) v(xdut.xarr.tap9) v(xdut.xarr.tap10) v(xdut.xarr.tap11)
 + v(xdut.xarr.tap12) v(xdut.xarr.tap13) v(xdut.xarr.tap14) v(xdut.xarr.tap15) v(d0) v(d1) v(d2) v(d3)
-* tstep 20 ns; the clock's breakpoints force fine steps at the edges. The largest step is 5 ns: with
-* the default (20 ns), 3 of 8 ramps stopped with 'Timestep too small' at a rising clock edge; with
-* 5 ns the two slow_hot instances that stopped ran through, in about 1.7 times the run time (design
-* notes, ramp)
-.tran 20n {t0 + nstep*tper} 0 5n
+* reltol 1e-3 over the configuration's 1e-4, and the default largest step: on all eight instances
+* the trip points were the same as at 1e-4 with a 5 ns step, and the kick within 0.0001 LSB, in
+* 2.4 times less processor time (design notes, ramp tolerances)
+.options reltol=1e-3
+* Vbp is no part of the circuit. Its corners put time points 10 ns and 2 ns before each rising clock
+* edge, so no long step runs into the edge, where 'Timestep too small' stopped some instances.
+Vbp bp 0 pulse(0 1 {t0 - 10n} 8n 1n 10n {tper})
+Rbp bp 0 1k
+.tran 20n {t0 + nstep*tper}
 .control
 run
 write ramp.raw

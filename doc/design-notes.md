@@ -248,3 +248,29 @@ hand runs of the schematic slice in throwaway decks with the benches' surroundin
   1.08 V, 70 C (decision at tap 15).
 - Clock buffer: the slower rising edge of ck after I2's PMOS went to L 0.3 um moved the decision at
   tap 15, ff, 1.08 V, 70 C, by less than 1 ns.
+
+## Ramp tolerances: the eight ramps within the budget
+Seen: the eight ramps on the extracted array, with the configuration's reltol 1e-4 and a 5 ns
+largest step, took 122.2 core-minutes (`signoff sim signoff/pyrac.toml ramp -j 4`, 06:42 to 07:22
+UTC on commit d6f09c4, user and system time, beside other work on the machine), 15.3 on average and
+86,000 to 93,000 time points each; the budget gives them 64. About 180 of each clock's 400 points
+fell in the 900 ns precharge, where the 5 ns step sets them, and most of the rest within 30 ns of
+the two clock edges.
+Cause: the 5 ns step was the fix for 'Timestep too small' at a rising clock edge (above), and
+reltol 1e-4 holds every step to a tolerance that the trip points do not need.
+Tried, each on all eight instances, against the runs above (trip points on the 1/8-LSB grid, kick
+from the ramp's post script, any stop):
+
+| deck | core-minutes, eight ramps | time points | trip points | kick, largest change | stops |
+|---|---|---|---|---|---|
+| reltol 1e-4, 5 ns step (as landed) | 122.2 | 86,076 to 92,838 | | | none |
+| reltol 1e-3, 5 ns step | 70.2 | 54,066 to 54,502 | all 120 the same | 0.00002 LSB | none |
+| reltol 1e-3, default step, time points 10 ns and 2 ns before each rising edge | 51.0 | 34,930 to 37,393 | all 120 the same | 0.00009 LSB | none |
+
+The core-minutes are `/usr/bin/time` of `signoff sim ... ramp -j 4` in copies of the tree at
+d6f09c4 with only the deck changed, two of the three side by side with the model's and the
+agreement's work (06:42 to 07:22 UTC), so each is higher than on a quiet machine. Without the 5 ns
+step and without the extra time points, reltol 1e-3 stopped at a rising clock edge of the second
+slow_hot instance (PYRAC architecture, Simulation budget).
+Fix: the third deck. Its extra time points come from a pulse source on a node of its own (Vbp in
+benches/ramp.sp), which no part of the circuit sees. The whole run's ramps are the check.
