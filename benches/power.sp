@@ -4,6 +4,7 @@
 * Power is the average of V x I at the macro's VDD, REFP and REFN pins over the 64 whole periods
 * after t0 (REFN's term is negative: it sinks the ladder current). The clock buffer and the array
 * (pyrac_core's two instances) have supplies of their own so that each block's share prints.
+* It also prints the reference current.
 * pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
 * schematic too (the configuration's spice include)
 .include encoder_cosim.inc
@@ -49,5 +50,9 @@ let refn_uw = refn_w*1e6
 let slices_uw = slices_w*1e6
 let clkbuf_uw = clkbuf_w*1e6
 print power_uw ladder_uw refp_uw refn_uw slices_uw clkbuf_uw
+* the ladder's current, which REFP sources
+meas tran irefp avg i(vrp) from=5u to=69u
+let iref_ua = -irefp*1e6
+print iref_ua
 .endc
 .end
