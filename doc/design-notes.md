@@ -195,3 +195,45 @@ the stopped decks, both slow_hot samples then ran through (DNL 0.156 and 0.222 L
 0.241 LSB, kick 0.0125 LSB, no missing code), in 823 and 832 s with four runs side by side; extra
 breakpoints 10 ns and 2 ns before each clock edge did the same in the same time. The whole run's
 ramps (README) are the check on all eight instances.
+
+## Model: the gate charge flows through the evaluation, and vin's depends on vin
+Seen: the first block runs for the model (hand runs of the extracted slice at tt, one slice per tap
+voltage and vin offset, tap and vin held by sources): the charge drawn from tap 8 with vin at its
+trip point was about 5 fC 2 ns after ck rose, 11 fC at 5 ns, 26 fC at 10 ns, 54 fC at 30 ns and 69 fC
+at 90 ns; the charge drawn from vin by the same comparator 10 ns after ck went from 3.4 fC with vin
+8 LSB below the tap to 45 fC with vin 8 LSB above it.
+Cause: the weak tail pulls the pair's common source down over tens of nanoseconds, and away from its
+trip point the pair's current, and its gate charge, moves to one side. The plan's first-order kick
+(q_k at the edge into Ctap, the sum of the q over 15 Cvin on vin) holds neither.
+Fix: the model takes both charges as measured tables (pyrac/blockruns.py): for each tap, the charge
+drawn from the tap and from the vin side on a 0.25 ns grid from the clock edge to 1 ns past the last
+aperture, with vin at the trip point, +-1 and +-3 LSB from it and at both ends of the scale, read in
+the same session as the offsets; kick_k is the response of the ladder's RC network and of vin's to
+these charges at comparator k's own sampling instant (pyrac/model.py). Model bench, tt, sample 1:
+t_ap 2.8 to 4.8 ns after the clock edge, each tap having given 7.0 to 8.2 fC by then; kick_k from
+-1.6 mV at tap 1 to +1.7 mV at tap 15.
+
+## Model: the block run's control written in ngspice's control language
+Seen: a first parallel bisection of 45 slices written as a .control loop on vectors: `let up = dec >
+0.5` on a vector gave back the vector's values, not a 0/1 comparison element by element (ngspice 45,
+a small deck), so the brackets would have moved wrongly.
+Cause: not established; in that deck the comparison did not act element by element.
+Fix: the block run drives one ngspice session in pipe mode from Python (pyrac/blockruns.py): the
+sources are altered, one transient a step, each written to a raw file and read back; the session keeps
+every slice's mismatch draw across the steps. Every ngspice error line, missing vector or raw file
+raises.
+
+## Model: block run over its 3 core-minutes
+Seen: one 80 ns transient of the 45 slices at slow_hot's models with the configuration's reltol 1e-4
+and a 0.5 ns largest step took 32 core-seconds (hand run), and the run needs twelve to fifteen.
+Cause: every step evaluates all of the 45 extracted slices' 1485 MOS devices at each of 690 time
+points, about four Newton iterations a point; device loading was 85 % of the time.
+Fix: reltol 1e-3 in the block deck: 363 points (260 with a 5 ns largest step; the deck takes 2 ns).
+On sample 1 at tt the trip points and apertures of all 45 slices were the same as with reltol 1e-4,
+the charges within 0.06 fC and the decision times within 0.73 ns (hand runs). Offsets bisected from
++-16 mV in 6 steps (0.5 mV bracket: 0.14 mV rms, under 0.3 % of the pooled 2 mV sigma), the aperture
+in 4 steps of 0 to 16 ns with a tap's three slices staggered by a third of the last step, the charge
+runs stopped 1 ns after the last aperture: twelve transients. Model bench (`signoff sim
+signoff/pyrac.toml model --corner tt` and `--corner slow_hot`, both samples, as committed): 1.9 and
+1.8 core-minutes at tt, 1.5 and 1.5 at slow_hot; with the same steps on a busier machine, earlier
+runs took up to 2.3.
