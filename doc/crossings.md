@@ -1,7 +1,7 @@
 # PYRAC crossing trials
 
-Run of 2026-12-24 01:40 UTC to 01:54 UTC, by `make crossings, in a copy of the working tree of /work/main taken at 01:39 UTC (build/gds included; in the copy, slice and array passed signoff's drc and lvs)`, on commit c347cd6 with uncommitted changes in 43 files (.ci/run, Makefile, README.md, benches/decision.sp, benches/encoder_cosim.inc, benches/leakage.sp, benches/noise.sp, benches/offset.sp, benches/power.sp, benches/ramp.sp, benches/ramp_post.py, cells/pyrac_array.sp, cells/pyrac_clkbuf.sp, cells/pyrac_comparator.sp, cells/pyrac_core.sp, cells/pyrac_holdlatch.sp, docs/design-notes.md -> doc/design-notes.md, docs/review.md -> doc/design_review.rst, docs/error-budget.md -> doc/error-budget.md, pyrac/measure.py, pyrac/tables.py, scripts/error_budget.py, signoff/pending, signoff/pyrac.limits.toml, signoff/pyrac.toml, tests/test_measure.py, benches/kick.sp, benches/kick_post.py, benches/slice_in_array.inc, doc/crossings.md, doc/layout_array.png, doc/layout_slice.png, doc/offset-200.md, layout/, scripts/crossings.py, scripts/crossings.toml, scripts/layout_png.py, scripts/offset_spread.py, signoff/pyrac_array.limits.toml, signoff/pyrac_array.toml, signoff/pyrac_slice.limits.toml, signoff/pyrac_slice.toml, tests/faults/).
-Content of what the runs read, at the start (sha256 over the files, first 12 digits): cells e89590fea12a, pyrac 592a5737ac28, benches/decision.sp 3550080e93e6, benches/kick.sp 4aae688c985a, benches/kick_post.py 0eaec1ac4218, benches/noise.sp 144493da3128, benches/leakage.sp da029fe9e7a7, benches/slice_in_array.inc 351bb89fb804, signoff/pyrac.toml daaa79be5011, signoff/pyrac.limits.toml 284eca938fd7, signoff/pyrac_array.limits.toml 24ff186efced, scripts/crossings.toml 9b5f6efae90d, build/gds eaaf9beecaed.
+Run of 2026-12-24 08:55 UTC to 09:08 UTC, by `make crossings`, on commit 86971c9, the tree clean.
+Content of what the runs read, at the start (sha256 over the files, first 12 digits): cells b1c68b780c07, pyrac a8864d22a366, benches/decision.sp 3550080e93e6, benches/kick.sp 72e625227eba, benches/kick_post.py 6c996dbd4e44, benches/noise.sp 144493da3128, benches/leakage.sp e66463b276ba, benches/slice_in_array.inc 238dec3d3f0a, signoff/pyrac.toml cf4c6b542520, signoff/pyrac.limits.toml 284eca938fd7, signoff/pyrac_array.limits.toml 24ff186efced, scripts/crossings.toml 9b5f6efae90d, build/gds d175a9205a6f.
 Each bench ran once at each crossing: `signoff sim scripts/crossings.toml BENCH --corner CORNER -j 1`, on the
 netlists that signoff names in the last column ('Configured netlists': the drawn cells' extraction),
 nominal devices (no mismatch sample). The limits
