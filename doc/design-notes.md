@@ -195,3 +195,49 @@ the stopped decks, both slow_hot samples then ran through (DNL 0.156 and 0.222 L
 0.241 LSB, kick 0.0125 LSB, no missing code), in 823 and 832 s with four runs side by side; extra
 breakpoints 10 ns and 2 ns before each clock edge did the same in the same time. The whole run's
 ramps (README) are the check on all eight instances.
+
+## Agreement bench: the encoder's d_cosim lives for one analysis of a session
+Seen: in one ngspice session of the extracted array with the encoder, every analysis after the first
+re-initialises d_cosim: Icarus refuses ("This VVP simulation has already run and can not be
+reused"), the instance is left with no ports (d3..d0 stay at 0, also after `reset`), and each analysis
+leaves one more thread in ngspice. 63 short transients of tests/cases/encoder_cosim.sp in one pipe
+session ended ngspice; a session of the agreement bench with one transient a trial hung, every
+thread waiting on a futex, after about fifty trials.
+Cause: Icarus's libvvp runs one simulation a process.
+Fix: the conversion is the session's first analysis. The trip points are then searched side by side,
+one transient a round with a clock cycle for each comparator still searching, so that a session holds
+the conversion, the unclocked taps and about six rounds. A command that takes over 30 minutes kills
+ngspice and fails the bench.
+
+## Agreement bench: holds of 1 ohm are not stiff
+Seen: a trial of comparator 8 with every tap and vin held through 1 ohm: vin fell by 57 uV, and
+vin - tap 8 by 54 uV, within 3 ns of the clock edge, against a search step of 20 uV.
+Cause: the fifteen vin-side gates draw their charge through vin's hold at once.
+Fix: the holds are altered to 1 mohm, and each trial checks that vin - tap stays within 1 uV of the
+value asked through its evaluation.
+
+## Agreement bench: a bisection of each comparator in turn costs as much as the conversion
+Seen: one trial (one evaluation of the extracted array from its operating point, read from the hold
+latch) took 8 s at reltol 1e-4 with 1 ns steps and 2.4 s at reltol 1e-3 with 5 ns steps; a bisection
+from +-8 mV to 20 uV takes 9 trials a comparator, 135 trials in all, beside the conversion's 8.2
+core-minutes (power bench, tt) and a 12 core-minute allowance for the whole bench.
+Cause: every trial solves the whole array, whose fifteen comparators all decide, for one comparator's
+bit.
+Fix: the search uses the latch nodes' difference as well as the hold latch. Two trials' differences,
+compared at the last instant at which both are within 0.25 V, interpolate to the trip point; the next
+trial goes 15 uV off that estimate toward the wider side of the bracket, and the hold latch decides
+every bracket end as before. On the first tt instance this took 3 to 6 trials a comparator (comparator
+10 up to 11 while the history below was not yet fixed). reltol 1e-3 in the trials moved the fifteen
+trip points by at most 8.2 uV from reltol 1e-4 (4 uV brackets); reltol 3e-3 moved comparator 9 by
+39 uV and is not used.
+
+## Agreement bench: the first evaluation after the operating point trips elsewhere
+Seen: comparator 15 of the first tt instance, trip point bracketed to 4 uV: 1336.0 uV as the first
+evaluation of a transient, 1364.2 uV after an evaluation with vin two LSB below its tap and 1359.4 uV
+after one two LSB above (comparator 10: -1008.8, -996.8, -998.7 uV; comparator 5: -622.7, -618.3,
+-619.2 uV). A search whose comparator was sometimes first in its round wandered (comparator 10:
+10 to 11 trials, -1010 to -1025 uV between runs).
+Cause: the state that an evaluation and its precharge leave differs from the operating point's,
+whose hold latches sit at their balanced point; the converter never evaluates from that state.
+Fix: every round starts with one evaluation with vin an LSB below tap 1, so every trial follows an
+evaluation, as in the converter; the previous decision's side moves the trip point by 5 uV at most.
