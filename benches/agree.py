@@ -331,13 +331,20 @@ def find_trip(run, **limits):
 
 def model_side(taps, offsets, folder, header, netlist, vdd, seed):
     """The model's instance: its block runs' dynamic terms, its own kick, trips = taps + offsets +
-    kick, and its SNDR on the record. (trips [15], kick [15], sndr_db, late decisions)."""
+    kick, and its record and SNDR. (trips [15], kick [15], codes [64], sndr_db, late decisions).
+    The codes come from model.convert with the noise that model.instance_sndr draws; their SNDR
+    must be its SNDR."""
     from pyrac import blockruns, model
     blocks = blockruns.dynamic_terms(folder, header, netlist, vdd)
     kick = np.asarray(model.kick(blocks, taps), dtype=float)
     trips = taps + offsets + kick
     sndr, late = model.instance_sndr(trips, blocks, np.random.default_rng(seed))
-    return trips, kick, float(sndr), int(late)
+    codes, again = model.convert(trips, blocks, np.random.default_rng(seed))
+    codes = np.asarray(codes)
+    if again != late or abs(measure.sndr(codes) - sndr) > 1e-9:
+        raise ValueError(f"model.convert's record ({measure.sndr(codes):.3f} dB, {again} late) is "
+                         f"not model.instance_sndr's ({sndr:.3f} dB, {late} late)")
+    return trips, kick, codes, float(sndr), int(late)
 
 
 def static_codes(trips, refp, refn):
@@ -396,11 +403,13 @@ def main():
     start = cpu_seconds()
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
-    trips, kick, sndr_model, late = model_side(taps, offset, blocks, header, netlist, vdd, seed)
+    trips, kick, codes_model, sndr_model, late = model_side(taps, offset, blocks, header, netlist,
+                                                            vdd, seed)
     cpu["model"] = cpu_seconds() - start
     for k in range(1, N + 1):
         print(f"kick_mv_{k} = {kick[k - 1] * 1e3:.4f}")
         print(f"model_trip_mv_{k} = {trips[k - 1] * 1e3:.4f}")
+    print("model codes: " + " ".join(map(str, codes_model)))
     model_codes = static_codes(trips, refp, refn)
     differ = np.flatnonzero(model_codes != codes)
     print("static trip points against the transistors' codes: " + (", ".join(

@@ -121,3 +121,51 @@ def test_bench_stops_before_simulating_without_the_model(monkeypatch, tmp_path):
     with pytest.raises(SystemExit, match="pyrac.nomodel"):
         agree.main()
     assert list(tmp_path.iterdir()) == []
+
+
+class FakeModel:
+    """Block runs and model of a converter whose record is the ideal one, for model_side."""
+
+    def __init__(self, late=0, convert_sndr_offset=0):
+        self.late, self.shift = late, convert_sndr_offset
+
+    def dynamic_terms(self, work_dir, header, netlist, vdd):
+        return {"vdd": vdd}
+
+    def kick(self, blocks, taps):
+        return np.full(15, 1e-3)
+
+    def convert(self, trips, blocks, rng):
+        codes = measure.ideal_codes().copy()
+        codes[0] += self.shift
+        return codes, self.late
+
+    def instance_sndr(self, trips, blocks, rng):
+        return measure.sndr(measure.ideal_codes()), self.late
+
+
+@pytest.fixture
+def fake_model(monkeypatch):
+    def install(model):
+        monkeypatch.setitem(sys.modules, "pyrac.blockruns", model)
+        monkeypatch.setitem(sys.modules, "pyrac.model", model)
+        import pyrac
+        monkeypatch.setattr(pyrac, "blockruns", model, raising=False)
+        monkeypatch.setattr(pyrac, "model", model, raising=False)
+    return install
+
+
+def test_model_side_adds_the_kick_to_taps_and_offsets(fake_model):
+    fake_model(FakeModel(late=2))
+    taps, offsets = measure.ideal_taps(), np.linspace(-2e-3, 2e-3, 15)
+    trips, kick, codes, sndr, late = agree.model_side(taps, offsets, None, None, None, 1.2, 1)
+    np.testing.assert_allclose(trips, taps + offsets + 1e-3)
+    np.testing.assert_allclose(kick, 1e-3)
+    np.testing.assert_array_equal(codes, measure.ideal_codes())
+    assert sndr == pytest.approx(measure.sndr(measure.ideal_codes())) and late == 2
+
+
+def test_model_side_fails_when_convert_and_instance_sndr_disagree(fake_model):
+    fake_model(FakeModel(convert_sndr_offset=1))
+    with pytest.raises(ValueError, match="not model.instance_sndr"):
+        agree.model_side(measure.ideal_taps(), np.zeros(15), None, None, None, 1.2, 1)
