@@ -1,0 +1,555 @@
+"""Writes doc/datasheet.md and its curves from a whole run (`make signoff`, or `make test`).
+
+Every figure comes from the run's spec/values.csv, report.json and run folders, or from the
+200-instance offset run (`make offset200`); a missing file, row or figure stops the script.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pyrac import measure  # noqa: E402
+
+CONFIGS = ("pyrac", "pyrac_slice", "pyrac_array")
+CORNERS = ("tt", "slow", "fast", "slow_hot")
+CORNER_WORDS = {
+    "tt": "tt, 1.2 V, 27 C",
+    "slow": "ss, 1.08 V, 0 C, wcs passives",
+    "fast": "ff, 1.32 V, 70 C, bcs passives",
+    "slow_hot": "ss, 1.08 V, 70 C, wcs passives",
+}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+EXTRACTED = "extracted"
+BUDGET_CORE_MINUTES = 200
+
+
+class DatasheetError(RuntimeError):
+    """An input that the datasheet needs is missing or unreadable."""
+
+
+# whole run
+
+def whole_run(folder):
+    """Commit, cores, start, end and each configuration's processor and elapsed time."""
+    path = folder / "whole-run.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (the Makefile's signoff target writes it)")
+    run = {"configs": {}}
+    for line in path.read_text().splitlines():
+        key, _, rest = line.partition(" ")
+        if key in ("commit", "cores", "start", "end"):
+            run[key] = rest
+        elif key == "config":
+            m = re.match(r"signoff/(\S+)\.toml user ([0-9.]+) system ([0-9.]+) elapsed ([0-9.]+)$", rest)
+            if not m:
+                raise DatasheetError(f"{path}: unreadable line {line!r}")
+            run["configs"][m.group(1)] = {"cpu_s": float(m.group(2)) + float(m.group(3)),
+                                          "elapsed_s": float(m.group(4))}
+        elif not line.startswith("Command exited with non-zero status"):
+            raise DatasheetError(f"{path}: unreadable line {line!r}")
+    for key in ("commit", "cores", "start", "end"):
+        if key not in run:
+            raise DatasheetError(f"{path}: no {key} line (an unfinished run?)")
+    missing = [c for c in CONFIGS if c not in run["configs"]]
+    if missing:
+        raise DatasheetError(f"{path}: no time for {missing}")
+    return run
+
+
+def values(folder, config):
+    """spec/values.csv of one configuration: {row: [(where, value, unit)]}."""
+    path = folder / config / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    rows = {}
+    with open(path, newline="") as f:
+        for rec in csv.DictReader(f):
+            try:
+                value = float(rec["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {rec.get('row')} has no number: {rec}") from None
+            rows.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
+    return rows
+
+
+def report(folder, config):
+    path = folder / config / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    return json.loads(path.read_text())
+
+
+def figures(run_folder, names=("run.log", "post.log", "command.log")):
+    """Every 'name = number' line of a run folder's logs; a later line wins."""
+    found = {}
+    seen = False
+    for name in names:
+        path = run_folder / name
+        if path.is_file():
+            seen = True
+            for line in path.read_text(errors="replace").splitlines():
+                m = FIGURE.match(line)
+                if m:
+                    found[m.group(1)] = float(m.group(2))
+    if not seen:
+        raise DatasheetError(f"{run_folder}: no log")
+    return found
+
+
+def figure(run_folder, name):
+    found = figures(run_folder)
+    if name not in found or not math.isfinite(found[name]):
+        raise DatasheetError(f"{run_folder}: no figure {name}")
+    return found[name]
+
+
+def run_dir(folder, config, bench, where):
+    path = folder / config / "spec" / bench / where
+    if not path.is_dir():
+        raise DatasheetError(f"{path}: missing run folder")
+    return path
+
+
+# the table of characteristics
+
+# (parameter, configuration, row, view, note)
+CHARACTERISTICS = [
+    ("Power, 1 MS/s, full-scale sine near Nyquist", "pyrac", "power", EXTRACTED, ""),
+    ("Comparator offset sigma, tap 15, 40 instances", "pyrac", "offset_sigma", EXTRACTED, "slice"),
+    ("DNL, largest", "pyrac", "dnl", EXTRACTED, "array, 2 instances a corner"),
+    ("INL, largest", "pyrac", "inl", EXTRACTED, "array, 2 instances a corner"),
+    ("Missing codes over the ramp", "pyrac", "missing_codes", EXTRACTED, "array, through the encoder"),
+    ("Decision, 1 mV beyond the trip point, all taps", "pyrac", "decision", EXTRACTED, "slice"),
+    ("Kickback left at the next evaluation, ramp", "pyrac", "kickback", EXTRACTED, "array"),
+    ("Kickback left at the next evaluation, short bench", "pyrac_array", "kickback", EXTRACTED, "array"),
+    ("SNDR, 64-sample sine near Nyquist, transistors", "pyrac", "sndr_transistor", EXTRACTED,
+     "array, through the encoder"),
+    ("SNDR, 5th percentile of 200 instances", "pyrac", "sndr_model", "model",
+     "block runs on the extracted slice"),
+    ("SNDR, model against transistors", "pyrac", "sndr_agree", "model and extracted",
+     "same record and instance"),
+    ("Input-referred noise (.noise estimate)", "pyrac", "noise", EXTRACTED, "slice, stretch row"),
+    ("Leakage from VDD, clock stopped", "pyrac", "leakage", EXTRACTED, "array, stretch row"),
+    ("Encoder failures, every thermometer pattern and the reset test", "pyrac", "encoder", "RTL",
+     "Icarus"),
+    ("Encoder patterns compared", "pyrac", "encoder_patterns", "RTL", "Icarus"),
+    ("Encoder setup slack, worst of slow and fast", "pyrac", "flow_setup", "routed",
+     "stock OpenROAD flow"),
+    ("Encoder hold slack, worst of slow and fast", "pyrac", "flow_hold", "routed",
+     "stock OpenROAD flow"),
+    ("Encoder routing, antenna and DRC violations", "pyrac", "flow_violations", "routed",
+     "stock OpenROAD flow"),
+]
+
+
+def spec_rows(limits_file):
+    """The rows of the limits file: {name: dict} (tomllib, Python 3.11)."""
+    import tomllib
+    data = tomllib.loads(Path(limits_file).read_text())
+    return {s["name"]: s for s in data.get("spec", [])}
+
+
+def characteristic(rows_by_config, specs, config, row):
+    if row not in rows_by_config[config]:
+        raise DatasheetError(f"{config}: no value of row {row} in values.csv")
+    entries = rows_by_config[config][row]
+    vals = np.array([v for _, v, _ in entries])
+    unit = entries[0][2]
+    tt = [v for w, v, _ in entries if w == "tt" or w.startswith("tt ") or w.startswith("tt,")]
+    typ = float(np.mean(tt)) if tt else None
+    spec = specs[config][row]
+    limit = ("at most " + fmt(spec["max"])) if "max" in spec else ("at least " + fmt(spec["min"]))
+    corners = spec.get("corners", ["tt", "slow", "fast", "slow_hot"])
+    samples = spec.get("samples")
+    over = ", ".join(corners) + (f"; {samples} instances" if samples else "")
+    if spec.get("statistic"):
+        over = f"tt; {spec['statistic']} of {samples} instances"
+    return {"min": float(vals.min()), "typ": typ, "max": float(vals.max()), "unit": unit,
+            "limit": limit, "over": over, "n": len(vals), "stretch": spec.get("stretch", False)}
+
+
+def fmt(x, digits=4):
+    if x is None:
+        return "-"
+    if float(x) == int(x) and abs(x) < 1e6:
+        return str(int(x))
+    return f"{x:.{digits}g}"
+
+
+# curves
+
+def ramp_lines(folder):
+    """Trip points, DNL and INL of the ramp instance with the largest |DNL| or |INL|."""
+    worst = None
+    for path in sorted((folder / "pyrac" / "spec" / "ramp").glob("*")):
+        f = figures(path)
+        trips = [f.get(f"trip{k}_mv") for k in range(1, 16)]
+        if any(t is None for t in trips):
+            raise DatasheetError(f"{path}: a trip point is missing")
+        line = measure.dnl_inl(np.array(trips) * 1e-3)
+        score = max(line["dnl_lsb"], line["inl_lsb"])
+        if worst is None or score > worst[0]:
+            worst = (score, path.name, line)
+    if worst is None:
+        raise DatasheetError("no ramp run folder")
+    return worst[1], worst[2]
+
+
+def decision_by_tap(folder):
+    out = {}
+    for corner in CORNERS:
+        log = run_dir(folder, "pyrac", "decision", corner) / "run.log"
+        taps = {}
+        for line in log.read_text().splitlines():
+            m = re.match(r"^tap (\d+) trip_minus_tap_v (\S+) tresolve_ns (\S+)$", line.strip())
+            if m:
+                taps[int(m.group(1))] = float(m.group(3))
+        if sorted(taps) != list(range(1, 16)):
+            raise DatasheetError(f"{log}: decision times of taps {sorted(taps)}, not 1 to 15")
+        out[corner] = [taps[k] for k in range(1, 16)]
+    return out
+
+
+def offsets_200(folder):
+    runs = sorted((folder / "spec" / "offset").glob("tt_sample_*"))
+    if len(runs) != 200:
+        raise DatasheetError(f"{folder}: {len(runs)} offset runs, not 200")
+    return np.array([figure(r, "offset_mv") for r in runs])
+
+
+def codes_line(run_folder, label):
+    for name in ("post.log", "command.log", "run.log"):
+        path = run_folder / name
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                if line.startswith(label + ":"):
+                    codes = [int(c) for c in line.split(":", 1)[1].split()]
+                    if len(codes) != measure.SNDR_POINTS:
+                        raise DatasheetError(f"{path}: {len(codes)} codes under {label!r}")
+                    return np.array(codes)
+    raise DatasheetError(f"{run_folder}: no line {label!r}")
+
+
+def spectrum_db(codes):
+    v = measure.REFN + (codes + 0.5) * measure.LSB
+    p = np.abs(np.fft.rfft(v - v.mean())) ** 2
+    full = (len(codes) * (measure.REFP - measure.REFN) / 4) ** 2
+    return 10 * np.log10(np.maximum(p, 1e-30) / full)
+
+
+def plot_all(out_dir, ramp, decisions, offsets, transistor_codes, model_codes):
+    out_dir.mkdir(parents=True, exist_ok=True)
+    small = dict(figsize=(5.5, 3.2), dpi=90)
+
+    name, line = ramp
+    fig, ax = plt.subplots(**small)
+    ax.step(np.arange(1, 15) + 0.5, line["dnl"], where="mid", label="DNL")
+    ax.plot(np.arange(1, 16), line["inl"], "o-", ms=3, label="INL")
+    ax.axhline(0.5, color="grey", lw=0.8, ls="--")
+    ax.axhline(-0.5, color="grey", lw=0.8, ls="--")
+    ax.set_xlabel("trip point k")
+    ax.set_ylabel("LSB")
+    ax.set_title(f"DNL and INL, ramp {name.replace('_', ' ')} (largest)", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_dir / "datasheet_dnl_inl.png")
+    plt.close(fig)
+
+    fig, ax = plt.subplots(**small)
+    bins = np.arange(len(transistor_codes) // 2 + 1)
+    ax.plot(bins, spectrum_db(transistor_codes), "o-", ms=3, label="transistors")
+    ax.plot(bins, spectrum_db(model_codes), "s--", ms=3, label="model")
+    ax.set_xlabel("bin (fs / 64)")
+    ax.set_ylabel("dBFS")
+    ax.set_title("64-sample spectrum, tt, first instance", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_dir / "datasheet_spectrum.png")
+    plt.close(fig)
+
+    fig, ax = plt.subplots(**small)
+    for corner, times in decisions.items():
+        ax.plot(np.arange(1, 16), times, "o-", ms=3, label=corner)
+    ax.axhline(50, color="grey", lw=0.8, ls="--")
+    ax.set_xlabel("tap k")
+    ax.set_ylabel("ns")
+    ax.set_title("Decision, 1 mV beyond the trip point", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_dir / "datasheet_decision.png")
+    plt.close(fig)
+
+    fig, ax = plt.subplots(**small)
+    ax.hist(offsets, bins=20)
+    ax.set_xlabel("offset at tap 15, mV")
+    ax.set_ylabel("instances")
+    ax.set_title(f"Offset, 200 instances: sigma {offsets.std(ddof=1):.2f} mV", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out_dir / "datasheet_offset.png")
+    plt.close(fig)
+
+
+# shares of the run's processor time
+
+def elapsed_minutes(run_folder):
+    times = [p.stat().st_mtime for p in run_folder.rglob("*") if p.is_file() and not p.is_symlink()]
+    return (max(times) - min(times)) / 60 if times else 0.0
+
+
+def shares(folder):
+    """Elapsed minutes of each bench's and fault's runs, summed (each run had a core of its own)."""
+    out = {}
+    for config in CONFIGS:
+        spec = folder / config / "spec"
+        for bench in sorted(p for p in spec.glob("*") if p.is_dir()):
+            out[f"{config}: {bench.name}"] = sum(elapsed_minutes(r) for r in bench.glob("*") if r.is_dir())
+        faults = folder / config / "faults"
+        for fault in sorted(p for p in faults.glob("*") if p.is_dir()):
+            out[f"{config}: fault {fault.name}"] = elapsed_minutes(fault)
+    return out
+
+
+# the document
+
+def write(args):
+    folder = Path(args.signoff)
+    run = whole_run(folder)
+    rows = {c: values(folder, c) for c in CONFIGS}
+    reports = {c: report(folder, c) for c in CONFIGS}
+    specs = {c: spec_rows(Path(f"signoff/{c}.limits.toml")) for c in CONFIGS}
+    name = f"the whole run of {run['start']} to {run['end'].split(' ', 1)[1]}, commit {run['commit']}"
+
+    power_run = run_dir(folder, "pyrac", "power", "tt")
+    power = figures(power_run)
+    for key in ("power_uw", "ladder_uw", "refp_uw", "refn_uw", "slices_uw", "clkbuf_uw", "iref_ua"):
+        if key not in power:
+            raise DatasheetError(f"{power_run}: no figure {key}")
+    cin = {key: [figure(run_dir(folder, "pyrac_array", "kick", corner), key) for corner in CORNERS]
+           for key in ("cin_low_pf", "cin_high_pf")}
+    flow_run = run_dir(folder, "pyrac", "flow", "tt")
+    flow = figures(flow_run)
+    for key in ("cells", "cell_area_um2", "drc_density_markers"):
+        if key not in flow:
+            raise DatasheetError(f"{flow_run}: no figure {key}")
+    agree_run = run_dir(folder, "pyrac", "agree", "tt_sample_1")
+    transistor_codes = codes_line(agree_run, "codes_transistor")
+    model_codes = codes_line(agree_run, "codes_model")
+    ramp = ramp_lines(folder)
+    decisions = decision_by_tap(folder)
+    offsets = offsets_200(Path(args.offset200))
+    plot_all(Path(args.plots), ramp, decisions, offsets, transistor_codes, model_codes)
+
+    table = []
+    for label, config, row, view, note in CHARACTERISTICS:
+        c = characteristic(rows, specs, config, row)
+        table.append((label, c, view, note, config))
+
+    figs = {}
+    for config in CONFIGS:
+        figs.update(reports[config].get("figures", {}))
+    for key in ("pyrac_slice.area_um2", "pyrac_array.area_um2"):
+        if key not in figs:
+            raise DatasheetError(f"report.json: no figure {key}")
+    verdicts = {c: reports[c]["verdict"] for c in CONFIGS}
+    cpu = {c: run["configs"][c]["cpu_s"] / 60 for c in CONFIGS}
+    total_cpu = sum(cpu.values())
+    parts = shares(folder)
+
+    lines = []
+    w = lines.append
+    w("# PYRAC datasheet")
+    w("")
+    w(f"Generated by scripts/datasheet.py from {name} (`make signoff`, {run['cores']} cores), and from")
+    w("the 200-instance offset run named under its curve. Edit the script, not this file.")
+    w("")
+    w("## Description")
+    w("")
+    w("PYRAC is a 4-bit flash analog-to-digital converter macro for IHP SG13G2 (sg13_lv devices, 1.2 V")
+    w("core). It converts at 1 MS/s for under 12 uW, as the always-available converter beside an MCU's")
+    w("comparators and wake-up logic. Fifteen clocked, precharged comparators compare the input with")
+    w("the taps of an rhigh ladder between REFN and REFP. Each tap leaves the ladder on a side stub")
+    w("decoupled by a cap_cmim capacitor, and a capacitor of the same size on VIN in every slice makes")
+    w("VIN dip as much as the taps when the comparators start. Each comparator sets an SR hold latch, a")
+    w("clock buffer of plain inverters drives them, and a synthesised encoder with three-input bubble")
+    w("correction registers the 4-bit code.")
+    w("")
+    w("```")
+    w("REFP -+- Rtop -+- tap15 ... tap2 -+- R2 -+- tap1 -+- R1 -+- REFN")
+    w("              |                  |      |        |      |")
+    w("VIN  --------- slice15 ........ slice2 ......  slice1    |      slice k: segment Rk, stub, Ctap k,")
+    w("CLK  - clkbuf -ck--------------------------------------- +      Cvin k, comparator k, hold latch k")
+    w("              -ckb -> encoder register")
+    w("t[15:1] -> encoder: majority-of-3 bubble fix, one-hot, ROM, register on ckb -> D[3:0]")
+    w("```")
+    w("")
+    w("## Pins")
+    w("")
+    w("| pin | direction | domain | function |")
+    w("|---|---|---|---|")
+    w("| VIN | analog input | REFN to REFP | input, 0.55 to 1.05 V full scale |")
+    w("| REFP | analog input | reference | upper reference, 1.05 V; sources the ladder current |")
+    w("| REFN | analog input | reference | lower reference, 0.55 V; sinks the ladder current |")
+    w("| CLK | digital input | VDD | conversion clock, 1 MHz, high for the 100 ns evaluation |")
+    w("| RST_N | digital input | VDD | clears the encoder's output register to 0, low active, asynchronous |")
+    w("| D[3:0] | digital output | VDD | output code, D[0] the least significant bit |")
+    w("| VDD | supply | | 1.08 to 1.32 V |")
+    w("| VSS | ground | | |")
+    w("")
+    w("## Operating conditions")
+    w("")
+    w("| parameter | min | typ | max | unit |")
+    w("|---|---|---|---|---|")
+    w("| supply VDD | 1.08 | 1.2 | 1.32 | V |")
+    w("| temperature | 0 | 27 | 70 | C |")
+    w("| REFP | | 1.05 | | V |")
+    w("| REFN | | 0.55 | | V |")
+    w("| source impedance of REFP, REFN, VIN and CLK (as simulated) | | 1 | | kohm |")
+    w("| clock frequency | | 1 | | MHz |")
+    w("| clock high (evaluation) | | 100 | | ns |")
+    w("")
+    w("The four corners of every table below are tt (" + CORNER_WORDS["tt"] + "), slow ("
+      + CORNER_WORDS["slow"] + "), fast (" + CORNER_WORDS["fast"] + ") and slow_hot ("
+      + CORNER_WORDS["slow_hot"] + ").")
+    w("")
+    w("## Timing")
+    w("")
+    w("```")
+    w("          |<-------------------------- 1 us ------------------------->|")
+    w("CLK   ____/‾‾‾‾‾‾‾‾\\_________________________________________________/‾‾‾‾")
+    w("           evaluate              precharge, 900 ns")
+    w("          |<100 ns>|")
+    w("ckb   ‾‾‾‾\\________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\\____")
+    w("t[15:1] ==X=== decision of sample n, held for the period =======================X==")
+    w("D[3:0] ============X=========== code of sample n ====================================X")
+    w("                   ^ ckb rises: the register takes t, about 100 ns after the edge")
+    w("```")
+    w("")
+    w("The input is sampled within a few ns of CLK's rising edge n (the comparators' aperture). Each")
+    w("comparator decides and its hold latch settles within the 100 ns evaluation (the decision row")
+    w("below); ckb, taken from the clock buffer's first inverter, rises before the comparators")
+    w("precharge, and the encoder registers the code then. The code of sample n is valid from that")
+    w("edge, about 100 ns after CLK's rising edge n plus the register's clock-to-output delay, until")
+    w("the same edge one period later. RST_N low clears D to 0 at once, whatever the clock does.")
+    w("")
+    w("## Electrical characteristics")
+    w("")
+    w(f"Figures from {name}; min and max over the corners and instances in 'over', typ the mean at")
+    w("tt. 'extracted' is the drawn slice and array as Magic extracts them (capacitance only), with")
+    w("the clock buffer's schematic, which is not drawn; 'model' is pyrac.model from block runs of the")
+    w("extracted slice at the same corner; 'RTL' and 'routed' are the encoder in Icarus and after the")
+    w("stock OpenROAD flow.")
+    w("")
+    w("| parameter | min | typ | max | unit | limit | over | from | note |")
+    w("|---|---|---|---|---|---|---|---|---|")
+    for label, c, view, note, config in table:
+        status = ""
+        if c["stretch"]:
+            status = " (stretch)"
+        conf = "" if config == "pyrac" else f", {config}.toml"
+        w(f"| {label} | {fmt(c['min'])} | {fmt(c['typ'])} | {fmt(c['max'])} | {c['unit']} | "
+          f"{c['limit']}{status} | {c['over']} | {view} | {note}{conf} |")
+    w("")
+    w("| further figure | min | typ | max | unit | over | from |")
+    w("|---|---|---|---|---|---|---|")
+    for key, label in (("cin_low_pf", "clock held low (precharge)"),
+                       ("cin_high_pf", "clock held high (evaluation)")):
+        v = cin[key]
+        w(f"| VIN capacitance at 1 MHz, vin at tap 8, {label} | {min(v):.2f} | {v[0]:.2f} | "
+          f"{max(v):.2f} | pF | four corners | extracted, pyrac_array.toml kick bench |")
+    w(f"| reference current from REFP | | {power['iref_ua']:.3f} | | uA | tt | extracted, power bench |")
+    w(f"| area, slice | | {figs['pyrac_slice.area_um2']:.0f} | | um2 | | layout |")
+    w(f"| area, array (15 slices, Rtop, two end dummies) | | {figs['pyrac_array.area_um2']:.0f} | | "
+      "um2 | | layout |")
+    w(f"| area, encoder cells ({int(flow['cells'])} cells) | | {flow['cell_area_um2']:.0f} | | um2 | | "
+      "routed |")
+    w("")
+    w("Power by block at tt (power bench, extracted):")
+    w("")
+    w("| block | power, uW |")
+    w("|---|---|")
+    w(f"| ladder (REFP {power['refp_uw']:.2f} uW, REFN {power['refn_uw']:.2f} uW) | {power['ladder_uw']:.2f} |")
+    w(f"| comparators and hold latches | {power['slices_uw']:.2f} |")
+    w(f"| clock buffer | {power['clkbuf_uw']:.2f} |")
+    w(f"| total, the power row | {power['power_uw']:.2f} |")
+    w("")
+    w("REFN's term is negative because REFN sinks the ladder current; the row nets the pins. The")
+    w("encoder's power is outside the row.")
+    w("")
+    w("The flow's own DRC flags the kit's chip-level density rules on the encoder's 160 um die alone")
+    w(f"({int(flow['drc_density_markers'])} markers); they are not counted in the violations row and")
+    w("are left to the chip's fill.")
+    w("")
+    w("## Curves")
+    w("")
+    w("![DNL and INL](datasheet_dnl_inl.png)")
+    w("")
+    w(f"DNL and INL of the ramp instance with the largest of them ({ramp[0].replace('_', ' ')}), by")
+    w("the endpoint line, extracted array, from the whole run.")
+    w("")
+    w("![Spectrum](datasheet_spectrum.png)")
+    w("")
+    w("The 64-sample record through the encoder, transistors (extracted array) and the model of the")
+    w("same instance, from the agreement bench of the whole run (tt, first instance).")
+    w("")
+    w("![Decision time](datasheet_decision.png)")
+    w("")
+    w("Decision time against tap at the four corners, extracted slice, from the whole run.")
+    w("")
+    w("![Offset](datasheet_offset.png)")
+    w("")
+    w(f"Offset at tap 15 of 200 fixed-seed instances of the extracted slice at tt ({args.offset200_name}).")
+    w("")
+    w("![Slice layout](layout_slice.png)")
+    w("")
+    w("![Array layout](layout_array.png)")
+    w("")
+    w("## Verification cost")
+    w("")
+    w(f"The whole run took {total_cpu:.0f} core-minutes (user and system time of each `signoff run`),")
+    w(f"against the budget's {BUDGET_CORE_MINUTES}; pytest is not counted. Verdicts: "
+      + ", ".join(f"{c} {verdicts[c]}" for c in CONFIGS) + ".")
+    w("")
+    w("| configuration | core-minutes | elapsed minutes |")
+    w("|---|---|---|")
+    for c in CONFIGS:
+        w(f"| {c} | {cpu[c]:.1f} | {run['configs'][c]['elapsed_s'] / 60:.1f} |")
+    w("")
+    w("Each bench's and fault's share, as the elapsed minutes of its runs summed (each run had a core")
+    w("of its own):")
+    w("")
+    w("| part | minutes |")
+    w("|---|---|")
+    for part, minutes in parts.items():
+        w(f"| {part} | {minutes:.1f} |")
+    w("")
+    Path(args.out).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", default="build/signoff")
+    parser.add_argument("--offset200", default="build/offset200")
+    parser.add_argument("--offset200-name", required=True,
+                        help="the 200-instance run's name, as the datasheet gives it")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--plots", default="doc")
+    args = parser.parse_args()
+    try:
+        write(args)
+    except (DatasheetError, measure.RawFileError, ValueError) as err:
+        raise SystemExit(f"datasheet: {err}")
+
+
+if __name__ == "__main__":
+    main()
