@@ -410,6 +410,7 @@ def main():
         print(f"kick_mv_{k} = {kick[k - 1] * 1e3:.4f}")
         print(f"model_trip_mv_{k} = {trips[k - 1] * 1e3:.4f}")
     print("model codes: " + " ".join(map(str, codes_model)))
+    print(f"model_code_differences = {int(np.count_nonzero(codes_model != codes))}")
     model_codes = static_codes(trips, refp, refn)
     differ = np.flatnonzero(model_codes != codes)
     print("static trip points against the transistors' codes: " + (", ".join(

@@ -226,10 +226,10 @@ bit.
 Fix: the search uses the latch nodes' difference as well as the hold latch. Two trials' differences,
 compared at the last instant at which both are within 0.25 V, interpolate to the trip point; the next
 trial goes 15 uV off that estimate toward the wider side of the bracket, and the hold latch decides
-every bracket end as before. On the first tt instance this took 3 to 6 trials a comparator (comparator
-10 up to 11 while the history below was not yet fixed). reltol 1e-3 in the trials moved the fifteen
-trip points by at most 8.2 uV from reltol 1e-4 (4 uV brackets); reltol 3e-3 moved comparator 9 by
-39 uV and is not used.
+every bracket end as before. On both tt instances this took 3 to 5 trials a comparator, 62 to 64 in
+five transients. With 4 uV brackets on the first instance, reltol 1e-3 in the trials moved the
+fifteen trip points by at most 8.3 uV from reltol 1e-4, at 2.7 s a clock cycle against 5.5 s;
+reltol 3e-3 moved comparator 9 by 39 uV (before the fix below) and is not used.
 
 ## Agreement bench: the first evaluation after the operating point trips elsewhere
 Seen: comparator 15 of the first tt instance, trip point bracketed to 4 uV: 1336.0 uV as the first
@@ -241,3 +241,15 @@ Cause: the state that an evaluation and its precharge leave differs from the ope
 whose hold latches sit at their balanced point; the converter never evaluates from that state.
 Fix: every round starts with one evaluation with vin an LSB below tap 1, so every trial follows an
 evaluation, as in the converter; the previous decision's side moves the trip point by 5 uV at most.
+
+## Agreement bench: the model's record runs about 30 ns ahead of the transistors'
+Seen: agreement bench with the model's block runs, tt, both samples: the SNDRs agree (gap 0.755 and
+0.000 dB), but the model's codes differ from the transistors' in 28 of the 64 samples of the first
+instance. The instance's static trip points (tap + offset + kick) give the transistors' codes in all
+but 24 samples when the record is sampled at the clock edges, 13 at 10 ns after them, 5 at 30 ns and
+15 at 40 ns; the model's own record differs from the ideal one in 8 samples only.
+Cause, as far as read: the comparators see vin through rsrc and the fifteen Cvin (1 kohm x 30 pF,
+30 ns), while the model samples the source's sine at t_edge + t_ap. A delay common to all samples of
+a coherent record leaves its SNDR unchanged, so the row does not see it.
+Fix: none yet; for the model, vin's pole through rsrc belongs in its sampling instants. The bench
+prints model_code_differences beside the static comparison.
