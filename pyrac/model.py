@@ -171,11 +171,18 @@ def kick(blocks, taps):
 # conversion of the record
 
 def inputs(blocks):
-    """The record's input where comparator k samples it, [64, 15]: sample n at
-    t0 + n tper + t_ap(k), the coherent sine of measure.sine_samples."""
-    shift = 2 * np.pi * F_IN * np.asarray(blocks["t_ap_s"], float)
-    return np.stack([measure.sine_samples(blocks["refp_v"], blocks["refn_v"],
-                                          phase=measure.SNDR_PHASE + s) for s in shift], axis=-1)
+    """The record's input where comparator k samples it, [64, 15]: sample n at t0 + n tper + t_ap(k)
+    of the coherent sine of measure.sine_samples as vin carries it, behind rsrc and the fifteen
+    Cvin: a first-order low pass, tau = rsrc 15 Cvin, gain 1 / sqrt(1 + (w tau)^2) about
+    midscale and phase -atan(w tau)."""
+    w = 2 * np.pi * F_IN
+    tau = blocks["rsrc_ohm"] * N * blocks["c_vin_f"]
+    gain, lag = 1 / math.hypot(1, w * tau), math.atan(w * tau)
+    mid = 0.5 * (blocks["refp_v"] + blocks["refn_v"])
+    shift = w * np.asarray(blocks["t_ap_s"], float) - lag
+    return np.stack([mid + gain * (measure.sine_samples(blocks["refp_v"], blocks["refn_v"],
+                                                        phase=measure.SNDR_PHASE + s) - mid)
+                     for s in shift], axis=-1)
 
 
 def decision_time(blocks, overdrive):

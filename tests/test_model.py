@@ -52,7 +52,8 @@ def test_instance_without_errors_gives_the_ideal_sndr():
 def test_moved_trip_point_changes_exactly_its_codes(k, x):
     trips = TAPS.copy()
     trips[k - 1] += x * LSB
-    codes, _ = model.convert(trips, blocks(), np.random.default_rng(1))
+    # no vin low pass here (c_vin 0): vin is the source's sine
+    codes, _ = model.convert(trips, blocks(c_vin_f=0.0), np.random.default_rng(1))
     vin = measure.sine_samples()
     lo, hi = sorted((TAPS[k - 1], trips[k - 1]))
     between = (vin > lo) & (vin <= hi)
@@ -64,15 +65,28 @@ def test_moved_trip_point_changes_exactly_its_codes(k, x):
 def test_sampling_instant_shifts_the_sine():
     # comparator k sampling t_ap later sees the sine 2 pi fin t_ap further on
     t_ap = np.linspace(0, 30e-9, 15)
-    v = model.inputs(blocks(t_ap_s=t_ap))
+    v = model.inputs(blocks(t_ap_s=t_ap, c_vin_f=0.0))
     n = np.arange(64)[:, None]
     want = 0.8 + 0.25 * np.sin(2 * np.pi * 31 / 64 * n + math.pi / 64 + 2 * np.pi * model.F_IN * t_ap)
     np.testing.assert_allclose(v, want, atol=1e-12)
 
 
+def test_vin_low_pass_lags_and_shrinks_the_sine():
+    # rsrc 1 kohm and 15 x 2 pF: tau 30 ns; at 484.375 kHz w tau = 0.0913, so the sine is 0.41 %
+    # smaller and lags by 5.22 degrees, the same as sampling 29.9 ns earlier
+    v = model.inputs(blocks())
+    w_tau = 2 * np.pi * model.F_IN * 30e-12 * 1000
+    assert w_tau == pytest.approx(0.0913, abs=1e-4)
+    n = np.arange(64)[:, None]
+    want = 0.8 + 0.25 / math.sqrt(1 + w_tau**2) * np.sin(
+        2 * np.pi * 31 / 64 * n + math.pi / 64 - math.atan(w_tau)) + 0 * np.zeros(15)
+    np.testing.assert_allclose(v, want, atol=1e-12)
+    assert math.atan(w_tau) / (2 * np.pi * model.F_IN) == pytest.approx(29.9e-9, rel=2e-3)
+
+
 def test_late_decision_is_counted():
     # tau 10 ns, t0 20 ns: a decision is late below 1 mV x exp(-8) = 0.34 uV of overdrive
-    b = blocks(tau_s=10e-9)
+    b = blocks(tau_s=10e-9, c_vin_f=0.0)
     vin = measure.sine_samples()
     trips = TAPS.copy()
     trips[7] = vin[5] - 0.1e-6           # sample 5 overdrives comparator 8 by 0.1 uV
