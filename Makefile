@@ -9,7 +9,7 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow datasheet
 all: converter
 
 venv: $(VENV)/.done
@@ -87,6 +87,13 @@ crossings: venv
 	  $(PY) scripts/crossings.py check --runs $(CROSSING_RUNS) --name $$c/$$b; \
 	done; done
 	$(PY) scripts/crossings.py table --runs $(CROSSING_RUNS) --out doc/crossings.md
+
+# doc/datasheet.md and its curves from the whole run in build/signoff (`make signoff`) and the
+# 200-instance offset run in build/offset200 (`make offset200`); DATASHEET_OFFSET names that run.
+DATASHEET_OFFSET ?= make offset200
+datasheet: venv
+	$(PY) scripts/datasheet.py --signoff build/signoff --offset200 build/offset200 \
+	  --offset200-name "$(DATASHEET_OFFSET)" --out doc/datasheet.md --plots doc
 
 # The offset row's sigma with its spread, outside CI: 200 fixed-seed instances of the slice at tt
 # (extracted where drawn), and doc/offset-200.md from them.

@@ -343,8 +343,8 @@ def write(args):
         if key not in flow:
             raise DatasheetError(f"{flow_run}: no figure {key}")
     agree_run = run_dir(folder, "pyrac", "agree", "tt_sample_1")
-    transistor_codes = codes_line(agree_run, "codes_transistor")
-    model_codes = codes_line(agree_run, "codes_model")
+    transistor_codes = codes_line(agree_run, "codes")
+    model_codes = codes_line(agree_run, "model codes")
     ramp = ramp_lines(folder)
     decisions = decision_by_tap(folder)
     offsets = offsets_200(Path(args.offset200))
