@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -31,6 +32,10 @@ TRIAL_READ = 98e-9
 TRIAL_SWITCH = 2e-9
 TRIAL_MAX_STEP = "20n"
 TRIAL_RELTOL = 1e-3
+# the conversion: reltol 1e-3 over the configuration's 1e-4, as the ramp runs (benches/ramp.sp);
+# on both tt instances the 64 codes were the same as at 1e-4 in half the processor time (design
+# notes, agreement bench)
+CONVERSION_RELTOL = 1e-3
 
 # search: a bracket of the trip point 40 uV wide at most, from trials 2 mV apart at first
 RESOLUTION = 20e-6
@@ -134,10 +139,21 @@ def write_deck(folder, header, netlist):
 # ---------------------------------------------------------------------------
 # 1. the conversion
 
-def conversion(session, vdd):
+def header_reltol(header):
+    """The configuration's reltol, from the .option line of the run's header."""
+    found = re.findall(r"^\.options?\b.*\breltol=(\S+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise SimulationError(f"{header}: no reltol on an .option line")
+    return float(found[-1])
+
+
+def conversion(session, vdd, reltol):
     """The 64-sample record through the encoder, as benches/power.sp and sine_post.py take it:
-    (codes [64], thermometer [64, 15])."""
+    (codes [64], thermometer [64, 15]). The transient runs at CONVERSION_RELTOL; reltol is set back
+    to the configuration's after it."""
+    session.command(f"option reltol={CONVERSION_RELTOL!r}")
     session.command("run")
+    session.command(f"option reltol={reltol!r}")
     plot = session.plot("sine.raw", ["v(d0)", "v(d1)", "v(d2)", "v(d3)"]
                         + [f"v(t{k})" for k in range(1, N + 1)])
     stop = T0 + measure.SNDR_POINTS * TPER + TPER / 2
@@ -380,7 +396,7 @@ def main():
     session = Session(write_deck(folder, header, netlist), folder)
     try:
         # the conversion first: d_cosim's Icarus image runs once a session
-        codes, therm = conversion(session, vdd)
+        codes, therm = conversion(session, vdd, header_reltol(header))
         cpu["conversion"] = session.cpu_seconds()
         taps = unclocked_taps(session, vdd, (refp + refn) / 2)
         cpu["taps"] = session.cpu_seconds() - sum(cpu.values())

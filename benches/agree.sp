@@ -74,6 +74,11 @@ Vholdin holdin 0 pwl(0 {(refp+refn)/2} 1 {(refp+refn)/2})
 + v(xarr.xs11_xcmp_lb) v(xarr.xs12_xcmp_lb) v(xarr.xs13_xcmp_lb) v(xarr.xs14_xcmp_lb)
 + v(xarr.xs15_xcmp_lb)
 
-* the conversion, as benches/power.sp runs it
+* Vbp is no part of the circuit. Its corners put time points 10 ns and 2 ns before each rising clock
+* edge, so no long step runs into the edge (benches/ramp.sp).
+Vbp bp 0 pulse(0 1 {t0 - 10n} 8n 1n 10n {tper})
+Rbp bp 0 1k
+
+* the conversion: benches/power.sp's record and stop, at the reltol that benches/agree.py sets
 .tran 20n {t0 + nsamp*tper + 0.5u}
 .end

@@ -32,6 +32,7 @@ CORNER_WORDS = {
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 EXTRACTED = "extracted"
 BUDGET_CORE_MINUTES = 200
+SPECTRUM_FLOOR_DB = -100
 
 
 class DatasheetError(RuntimeError):
@@ -248,6 +249,17 @@ def spectrum_db(codes):
     return 10 * np.log10(np.maximum(p, 1e-30) / full)
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, legend=True):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    if legend:
+        ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_all(out_dir, ramp, decisions, offsets, transistor_codes, model_codes):
     out_dir.mkdir(parents=True, exist_ok=True)
     small = dict(figsize=(5.5, 3.2), dpi=90)
@@ -258,46 +270,30 @@ def plot_all(out_dir, ramp, decisions, offsets, transistor_codes, model_codes):
     ax.plot(np.arange(1, 16), line["inl"], "o-", ms=3, label="INL")
     ax.axhline(0.5, color="grey", lw=0.8, ls="--")
     ax.axhline(-0.5, color="grey", lw=0.8, ls="--")
-    ax.set_xlabel("trip point k")
-    ax.set_ylabel("LSB")
-    ax.set_title(f"DNL and INL, ramp {name.replace('_', ' ')} (largest)", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out_dir / "datasheet_dnl_inl.png")
-    plt.close(fig)
+    finish(fig, ax, "trip point k", "LSB", f"DNL and INL, ramp {name.replace('_', ' ')} (largest)",
+           out_dir / "datasheet_dnl_inl.png")
 
     fig, ax = plt.subplots(**small)
     bins = np.arange(len(transistor_codes) // 2 + 1)
-    ax.plot(bins, spectrum_db(transistor_codes), "o-", ms=3, label="transistors")
-    ax.plot(bins, spectrum_db(model_codes), "s--", ms=3, label="model")
-    ax.set_xlabel("bin (fs / 64)")
-    ax.set_ylabel("dBFS")
-    ax.set_title("64-sample spectrum, tt, first instance", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out_dir / "datasheet_spectrum.png")
-    plt.close(fig)
+    # a bin of the odd-symmetric record can be exactly empty: drawn at the floor
+    ax.plot(bins, np.maximum(spectrum_db(transistor_codes), SPECTRUM_FLOOR_DB), "o-", ms=3,
+            label="transistors")
+    ax.plot(bins, np.maximum(spectrum_db(model_codes), SPECTRUM_FLOOR_DB), "s--", ms=3, label="model")
+    ax.set_ylim(SPECTRUM_FLOOR_DB - 5, 5)
+    finish(fig, ax, "bin (fs / 64)", "dBFS", "64-sample spectrum, tt, first instance",
+           out_dir / "datasheet_spectrum.png")
 
     fig, ax = plt.subplots(**small)
     for corner, times in decisions.items():
         ax.plot(np.arange(1, 16), times, "o-", ms=3, label=corner)
-    ax.axhline(50, color="grey", lw=0.8, ls="--")
-    ax.set_xlabel("tap k")
-    ax.set_ylabel("ns")
-    ax.set_title("Decision, 1 mV beyond the trip point", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out_dir / "datasheet_decision.png")
-    plt.close(fig)
+    ax.axhline(50, color="grey", lw=0.8, ls="--", label="limit")
+    finish(fig, ax, "tap k", "ns", "Decision, 1 mV beyond the trip point", out_dir / "datasheet_decision.png")
 
     fig, ax = plt.subplots(**small)
     ax.hist(offsets, bins=20)
-    ax.set_xlabel("offset at tap 15, mV")
-    ax.set_ylabel("instances")
-    ax.set_title(f"Offset, 200 instances: sigma {offsets.std(ddof=1):.2f} mV", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out_dir / "datasheet_offset.png")
-    plt.close(fig)
+    finish(fig, ax, "offset at tap 15, mV", "instances",
+           f"Offset, 200 instances: sigma {offsets.std(ddof=1):.2f} mV", out_dir / "datasheet_offset.png",
+           legend=False)
 
 
 # shares of the run's processor time
@@ -308,7 +304,10 @@ def elapsed_minutes(run_folder):
 
 
 def shares(folder):
-    """Elapsed minutes of each bench's and fault's runs, summed (each run had a core of its own)."""
+    """Each bench's and fault's minutes: the span of file times in each run folder, summed.
+
+    A fault's share is its build (patch.log.cmd to build.log) and its benches' run folders.
+    """
     out = {}
     for config in CONFIGS:
         spec = folder / config / "spec"
@@ -316,7 +315,12 @@ def shares(folder):
             out[f"{config}: {bench.name}"] = sum(elapsed_minutes(r) for r in bench.glob("*") if r.is_dir())
         faults = folder / config / "faults"
         for fault in sorted(p for p in faults.glob("*") if p.is_dir()):
-            out[f"{config}: fault {fault.name}"] = elapsed_minutes(fault)
+            build = [fault / n for n in ("patch.log.cmd", "build.log")]
+            if not all(b.is_file() for b in build):
+                raise DatasheetError(f"{fault}: no patch.log.cmd or build.log")
+            minutes = (build[1].stat().st_mtime - build[0].stat().st_mtime) / 60
+            minutes += sum(elapsed_minutes(r) for r in fault.glob("run/spec/*/*") if r.is_dir())
+            out[f"{config}: fault {fault.name}"] = minutes
     return out
 
 
@@ -370,7 +374,7 @@ def write(args):
     w = lines.append
     w("# PYRAC datasheet")
     w("")
-    w(f"Generated by scripts/datasheet.py from {name} (`make signoff`, {run['cores']} cores), and from")
+    w(f"Generated by scripts/datasheet.py from {name} (`make test`, {run['cores']} cores), and from")
     w("the 200-instance offset run named under its curve. Edit the script, not this file.")
     w("")
     w("## Description")
@@ -500,7 +504,8 @@ def write(args):
     w("![Spectrum](datasheet_spectrum.png)")
     w("")
     w("The 64-sample record through the encoder, transistors (extracted array) and the model of the")
-    w("same instance, from the agreement bench of the whole run (tt, first instance).")
+    w("same instance, from the agreement bench of the whole run (tt, first instance); empty bins are")
+    w(f"drawn at {SPECTRUM_FLOOR_DB} dBFS.")
     w("")
     w("![Decision time](datasheet_decision.png)")
     w("")
@@ -525,13 +530,16 @@ def write(args):
     for c in CONFIGS:
         w(f"| {c} | {cpu[c]:.1f} | {run['configs'][c]['elapsed_s'] / 60:.1f} |")
     w("")
-    w("Each bench's and fault's share, as the elapsed minutes of its runs summed (each run had a core")
-    w("of its own):")
+    w("Each bench's and fault's share: the span from the first to the last file written in each of its")
+    w("run folders, summed over its runs. Each run is one single-threaded ngspice, Icarus or flow job,")
+    w("so the sum approximates its core-minutes:")
     w("")
     w("| part | minutes |")
     w("|---|---|")
     for part, minutes in parts.items():
         w(f"| {part} | {minutes:.1f} |")
+    rest = total_cpu - sum(parts.values())
+    w(f"| the rest: netlists, extraction, LVS, DRC and signoff's own work, by difference | {rest:.1f} |")
     w("")
     Path(args.out).write_text("\n".join(lines))
 

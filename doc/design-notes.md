@@ -372,5 +372,24 @@ but 24 samples when the record is sampled at the clock edges, 13 at 10 ns after 
 Cause, as far as read: the comparators see vin through rsrc and the fifteen Cvin (1 kohm x 30 pF,
 30 ns), while the model samples the source's sine at t_edge + t_ap. A delay common to all samples of
 a coherent record leaves its SNDR unchanged, so the row does not see it.
-Fix: none yet; for the model, vin's pole through rsrc belongs in its sampling instants. The bench
-prints model_code_differences beside the static comparison.
+Fix: the model samples vin as the converter does, behind rsrc and the fifteen Cvin: a first-order
+low pass of tau = rsrc x 15 Cvin (30.8 ns at tt from the block run's Cvin), which lags the sine by
+5.4 degrees and shrinks it by 0.4 % (pyrac.model.inputs, with a known-answer test). Agreement bench
+in the whole run (README), tt: the model's codes differ from the transistors' in 1 of 64 samples of
+the first instance (28 before) and in none of the second; gaps 0.215 and 0.000 dB. The model's 5th
+percentile rose by 0.14 to 0.31 dB over the eight runs (fast, the lowest: 23.92 to 24.07 dB).
+
+## Agreement bench: over its 12 core-minutes a sample under a full machine
+Seen: the whole run of 14:33 UTC on 2026-12-24 (commit 159c8b6, eight jobs on eight cores): the
+agreement bench took 716 and 731 processor seconds (11.9 and 12.2 core-minutes) at tt, of which the
+conversion 420 and 425 s, the offsets 194 and 199 s, the model's block runs 101 and 106 s. The
+allowance is 12 core-minutes a sample.
+Cause: the conversion, 69.5 us of the extracted array at the configuration's reltol 1e-4, is more
+than half of it; the ramp had the same cost before its tolerances were chosen (ramp tolerances).
+Fix: the conversion runs at reltol 1e-3, with the ramp's time points 10 ns and 2 ns before each
+rising clock edge, and reltol goes back to the configuration's for the unclocked taps
+(benches/agree.py, CONVERSION_RELTOL). `signoff sim signoff/pyrac.toml agree --corner tt -j 2`
+(commit 159c8b6 with the change): the 64 codes of both instances identical to the whole run's, the
+same SNDRs (25.396 and 24.539 dB) and gaps (0.215 and 0.000 dB), the offsets within 21 uV of the
+whole run's (each is bracketed to 40 uV); conversion 204 and 207 s, the whole bench 529 and 523 s
+(8.8 and 8.7 core-minutes).
