@@ -3,10 +3,11 @@ PYRAC review table
 
 The project's own table of the faults found in the plan: PYRAC design review of the plan (DR1 to
 DR11 and its suspected cases), the plan's second review (two cases), the review of the layout and
-corner plan (L1 to L5), and the review of the first cut (items 1 to 8 of the issue that closed the
-corners and drew the slice and the array). Each row gives the failing case, its severity, the fix or
+corner plan (L1 to L5), the review of the first cut (items 1 to 8 of the issue that closed the
+corners and drew the slice and the array), and the review of the model, encoder and budget plan (M1
+to M5). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it with its figure. "Whole run" is the run
-named in the README's results (`make signoff` of 2026-12-24, 03:26 to 03:54 UTC, commit 5ddf947); "crossings" is doc/crossings.md's run; "hand run" is a
+named in the README's results (`make test` of 2026-12-24, 15:26 to 15:59 UTC, commit 368feff); "crossings" is doc/crossings.md's run; "hand run" is a
 throwaway deck named in doc/design-notes.md. A row covered by a part not built yet is on
 signoff/pending as well.
 
@@ -52,13 +53,20 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
    * - DR5
      - the model sampled the input at the decision time
      - medium
-     - the model's aperture block run
-     - not built yet (pending: DR5, model)
+     - the model's aperture block run: vin stepped across each slice's trip point d ns after the
+       clock edge, d bisected; each comparator samples the record at its own t_ap
+     - model bench (whole run): t_ap 4.8 ns at tap 1 to 2.8 ns at tap 15 at tt, 6.5 to 3.8 ns at
+       slow_hot; agreement bench: the model's codes differ from the transistors' in 1 of 64 samples
+       (first tt instance) and 0 (second)
    * - DR6
      - the model is blind to the array's systematic errors
      - medium
-     - the model's ladder, vin and kick terms; its static trip points printed against the ramp's
-     - not built yet (pending: DR6, model)
+     - the model's ladder with rsrc at both ends, its kick through the ladder's and vin's RC
+       networks from measured charge tables, vin's low pass; its static trip points printed, and
+       the agreement bench's static trip points against the transistors' codes
+     - model bench (whole run, tt, first sample): taps 1 and 15 moved about 6.5 mV toward midscale
+       by the two rsrc, kick_k -1.6 mV (tap 1) to +1.7 mV (tap 15); agreement bench prints
+       static_code_differences and model_code_differences (whole run: 24 and 1, first instance)
    * - DR7
      - comparator power without the pair's channel charge
      - low
@@ -74,8 +82,11 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
    * - DR9
      - simulation budget undercounted
      - medium
-     - the whole run's core-minutes recorded each issue
-     - whole run: 181 core-minutes against 150, 28 min on 8 cores; the eight ramps most of it (pending: sim-budget)
+     - the whole run's core-minutes recorded each issue; the ramp's tolerances chosen on all eight
+       instances (design notes, ramp tolerances)
+     - whole run: 168 core-minutes against the budget's 200 (datasheet, Verification cost); 152 in
+       the run of 14:33 UTC at commit 159c8b6, whose benches differ only in the agreement bench's
+       conversion (the same decks took up to a third more processor time in the later run)
    * - DR10
      - the 1/8-LSB ramp grid moves each DNL by up to 1/8 LSB
      - low
@@ -107,7 +118,8 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - the agreement row gives the model the transistors' own trip points
      - medium
      - in the agreement run, measure the instance's offsets and unclocked taps in the same session
-     - not built yet (pending: model)
+     - agreement bench (whole run): conversion, unclocked taps and fifteen trip-point searches in
+       one ngspice session; gap 0.215 and 0.000 dB at tt, both instances
    * - L1
      - a tiled rhigh strip gives 18 kohm segments; the residual kick about 0.14 LSB
      - high
@@ -157,7 +169,7 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - the margins before drawing were measured without wiring
      - medium
      - estimates with length and per-um figure in cells/pyrac_array.sp until drawn, the encoder's
-       input load in benches/encoder_cosim.inc; dropped with the drawing (extraction: vin 388 fF,
+       input load in benches/encoder_load.inc; dropped with the drawing (extraction: vin 388 fF,
        ck 165 fF, 28 fF a tap)
      - design notes, layout; rows on extracted cells (whole run)
    * - item 4: files above a listed cell included it
@@ -169,9 +181,9 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
    * - item 5: planted faults missing from pending
      - faults of the specification not built and not listed
      - low
-     - two built: stub_open (layout, caught by LVS, signoff/pyrac_slice.toml) and latch_narrow
-       (circuit, caught by the offset row, signoff/pyrac.toml); two listed (fault-model,
-       fault-logic)
+     - four built: stub_open (layout, caught by LVS, signoff/pyrac_slice.toml), latch_narrow
+       (circuit, caught by the offset row), ctap_short (circuit, caught by the model's row) and
+       majority_two_terms (logic, caught by the encoder bench), the last three in signoff/pyrac.toml
      - faults check of both configurations (whole run)
    * - item 6: power row nets REFN's sink against REFP
      - the pin power hides each reference's term
@@ -189,3 +201,39 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - README: no feedback amplifier and no self-biased block; the rule script listed as pending
        (rule-script) with signoff's drc as the check, both rules built into the layout scripts
      - README; signoff/pending; signoff drc of both cells (whole run)
+   * - M1
+     - the model took the kick at the decision while sampling vin at the aperture: an INL bow of up
+       to 0.7 LSB
+     - high
+     - kick_k is the tap and vin dips' difference at each comparator's own t_ap; the charges are
+       measured tables of the slice (the gate charge flows through the evaluation and vin's
+       depends on vin: design notes, model)
+     - model bench (whole run): kick_k from -1.6 mV (tap 1) to +1.7 mV (tap 15) at tt, first
+       sample; sndr_model 24.07 to 24.77 dB over four corners and two samples
+   * - M2
+     - three draws a tap leave each tap's offset mean and sigma too loose for a 5th percentile
+     - medium
+     - 45 slices in one netlist, three a tap, bisected in parallel; the mean fitted as a quadratic
+       in tap voltage, one sigma pooled
+     - model bench (whole run): os_sigma_mv 2.19 mV at tt, first sample (the offset row: 2.06 mV
+       at tap 15, 40 samples)
+   * - M3
+     - a schematic fault never reaches the model's extracted netlist
+     - high
+     - ctap_short patches cells/pyrac_slice.sp and layout/pyrac_slice.py alike and redraws the
+       slice (build "make layout")
+     - faults check (whole run): ctap_short caught by spec:sndr_model
+   * - M4
+     - the agreement bench had no model inputs of its own, and its cost was not counted
+     - medium
+     - the agreement bench lists pyrac_slice beside pyrac_array and makes its own block runs; its
+       trip-point search takes 3 to 5 trials a comparator (design notes, agreement bench)
+     - agreement bench (whole run): 8.8 and 9.0 core-minutes a sample at tt, against 12
+   * - M5
+     - a reset test that looks only at clock edges passes a synchronous clear
+     - medium
+     - asynchronous clear (always_ff on negedge rst_n); the reset testbench starts from unknown
+       inputs, drives therm before each release and checks code 0 one step after each assertion
+       with clk running, held low and held high
+     - encoder bench (whole run): 0 failures, 32768 patterns, 608 reset checks; by hand, a
+       synchronous clear gave 112 failures and no reset 229

@@ -154,6 +154,16 @@ CHARACTERISTICS = [
 ]
 
 
+# rows that signoff runs once, at no process corner of its own
+NO_CORNER = {
+    "encoder": "no corner: a logic simulation",
+    "encoder_patterns": "no corner: a logic simulation",
+    "flow_setup": "the kit's slow and fast libraries, 5 % derate",
+    "flow_hold": "the kit's slow and fast libraries, 5 % derate",
+    "flow_violations": "the routed die",
+}
+
+
 def spec_rows(limits_file):
     """The rows of the limits file: {name: dict} (tomllib, Python 3.11)."""
     import tomllib
@@ -176,6 +186,7 @@ def characteristic(rows_by_config, specs, config, row):
     over = ", ".join(corners) + (f"; {samples} instances" if samples else "")
     if spec.get("statistic"):
         over = f"tt; {spec['statistic']} of {samples} instances"
+    over = NO_CORNER.get(row, over)
     return {"min": float(vals.min()), "typ": typ, "max": float(vals.max()), "unit": unit,
             "limit": limit, "over": over, "n": len(vals), "stretch": spec.get("stretch", False)}
 
