@@ -350,8 +350,12 @@ def write(args):
     for key in ("power_uw", "ladder_uw", "refp_uw", "refn_uw", "slices_uw", "clkbuf_uw", "iref_ua"):
         if key not in power:
             raise DatasheetError(f"{power_run}: no figure {key}")
-    cin = {key: [figure(run_dir(folder, "pyrac_array", "kick", corner), key) for corner in CORNERS]
-           for key in ("cin_low_pf", "cin_high_pf")}
+    kick = [figures(run_dir(folder, "pyrac_array", "kick", corner)) for corner in CORNERS]
+    cin = {}
+    for key in ("cin_low_pf", "cin_high_pf"):
+        if not all(math.isfinite(k.get(key, math.nan)) for k in kick):
+            raise DatasheetError(f"pyrac_array kick runs: no figure {key} at every corner")
+        cin[key] = [k[key] for k in kick]
     flow_run = run_dir(folder, "pyrac", "flow", "tt")
     flow = figures(flow_run)
     for key in ("cells", "cell_area_um2", "drc_density_markers"):

@@ -78,8 +78,9 @@ def test_vin_low_pass_lags_and_shrinks_the_sine():
     w_tau = 2 * np.pi * model.F_IN * 30e-12 * 1000
     assert w_tau == pytest.approx(0.0913, abs=1e-4)
     n = np.arange(64)[:, None]
-    want = 0.8 + 0.25 / math.sqrt(1 + w_tau**2) * np.sin(
-        2 * np.pi * 31 / 64 * n + math.pi / 64 - math.atan(w_tau)) + 0 * np.zeros(15)
+    # every comparator alike (t_ap 0): one column repeated fifteen times
+    want = np.repeat(0.8 + 0.25 / math.sqrt(1 + w_tau**2) * np.sin(
+        2 * np.pi * 31 / 64 * n + math.pi / 64 - math.atan(w_tau)), 15, axis=1)
     np.testing.assert_allclose(v, want, atol=1e-12)
     assert math.atan(w_tau) / (2 * np.pi * model.F_IN) == pytest.approx(29.9e-9, rel=2e-3)
 
