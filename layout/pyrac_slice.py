@@ -19,6 +19,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -97,9 +98,14 @@ def read_kit_devices():
     for name, (pcell, w) in TIE_STRIPS.items():
         cells[name] = [pcell, {"w": um(w), "l": "1u"}]
     LIB_GDS.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
-    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout/kit_cells.py"), str(LIB_GDS)],
-                   input=json.dumps(cells), text=True, check=True, env=env)
+    # The kit's PCell library writes each module it preprocesses to one fixed name in the temporary
+    # folder and removes it after loading, so two builds at once (the planted faults' copies) can load
+    # each other's half-written file or find it gone: each KLayout run gets a temporary folder of its own.
+    with tempfile.TemporaryDirectory(prefix="pyrac-kit-") as own_tmp:
+        env = dict(os.environ, TMPDIR=own_tmp,
+                   KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout/kit_cells.py"), str(LIB_GDS)],
+                       input=json.dumps(cells), text=True, check=True, env=env)
     lib = gdstk.read_gds(str(LIB_GDS))
     out = {}
     for cell in lib.cells:

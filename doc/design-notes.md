@@ -393,3 +393,17 @@ rising clock edge, and reltol goes back to the configuration's for the unclocked
 same SNDRs (25.396 and 24.539 dB) and gaps (0.215 and 0.000 dB), the offsets within 21 uV of the
 whole run's (each is bracketed to 40 uV); conversion 204 and 207 s, the whole bench 529 and 523 s
 (8.8 and 8.7 core-minutes).
+
+## Layout: two slice builds at once, one fails in the kit's PCell library
+Seen: CI on the submitting machine at commit 72e90ac, faults check of the converter's configuration:
+'the fault's build failed' for ctap_short, `make layout` ending with Error 1 at the slice's GDS;
+latch_narrow, which runs the same build in its own copy at the same time, was caught as before. The
+same commit's `.ci/run` here had passed, its three fault builds starting 0.3 s apart.
+Cause: the kit's PCell library (sg13g2_pycell_lib), on import, writes each module it preprocesses to
+one fixed name in the temporary folder (/tmp/NAME_pre.py), loads it and removes it. Two KLayout runs
+that import it at the same moment load each other's half-written file or find it gone. Four copies
+of the tree built side by side five times: 2 of 20 builds failed, with FileNotFoundError on
+/tmp/bondpad_code_pre.py and on a module of the kit.
+Fix: layout/pyrac_slice.py gives each KLayout run a temporary folder of its own (TMPDIR), removed
+after it. The same four copies ten times: 0 of 40 failed, and the slice's shapes equal the ones
+built before. The three fault patches on the slice script were rebuilt against its new lines.
