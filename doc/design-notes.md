@@ -398,7 +398,7 @@ whole run's (each is bracketed to 40 uV); conversion 204 and 207 s, the whole be
 Seen: CI on the submitting machine at commit 72e90ac, faults check of the converter's configuration:
 'the fault's build failed' for ctap_short, `make layout` ending with Error 1 at the slice's GDS;
 latch_narrow, which runs the same build in its own copy at the same time, was caught as before. The
-same commit's `.ci/run` here had passed, its three fault builds starting 0.3 s apart.
+same commit's `.ci/run` here had passed, its two slice builds' logs ending 0.3 s apart.
 Cause: the kit's PCell library (sg13g2_pycell_lib), on import, writes each module it preprocesses to
 one fixed name in the temporary folder (/tmp/NAME_pre.py), loads it and removes it. Two KLayout runs
 that import it at the same moment load each other's half-written file or find it gone. Four copies
