@@ -108,11 +108,17 @@ def figures(run_folder, names=("run.log", "post.log", "command.log")):
     return found
 
 
-def figure(run_folder, name):
+def required(run_folder, names):
+    """Every figure of a run folder's logs, failing unless each of names is there and finite."""
     found = figures(run_folder)
-    if name not in found or not math.isfinite(found[name]):
-        raise DatasheetError(f"{run_folder}: no figure {name}")
-    return found[name]
+    for name in names:
+        if name not in found or not math.isfinite(found[name]):
+            raise DatasheetError(f"{run_folder}: no figure {name}")
+    return found
+
+
+def figure(run_folder, name):
+    return required(run_folder, [name])[name]
 
 
 def run_dir(folder, config, bench, where):
@@ -345,22 +351,12 @@ def write(args):
     specs = {c: spec_rows(Path(f"signoff/{c}.limits.toml")) for c in CONFIGS}
     name = f"the whole run of {run['start']} to {run['end'].split(' ', 1)[1]}, commit {run['commit']}"
 
-    power_run = run_dir(folder, "pyrac", "power", "tt")
-    power = figures(power_run)
-    for key in ("power_uw", "ladder_uw", "refp_uw", "refn_uw", "slices_uw", "clkbuf_uw", "iref_ua"):
-        if key not in power:
-            raise DatasheetError(f"{power_run}: no figure {key}")
-    kick = [figures(run_dir(folder, "pyrac_array", "kick", corner)) for corner in CORNERS]
-    cin = {}
-    for key in ("cin_low_pf", "cin_high_pf"):
-        if not all(math.isfinite(k.get(key, math.nan)) for k in kick):
-            raise DatasheetError(f"pyrac_array kick runs: no figure {key} at every corner")
-        cin[key] = [k[key] for k in kick]
-    flow_run = run_dir(folder, "pyrac", "flow", "tt")
-    flow = figures(flow_run)
-    for key in ("cells", "cell_area_um2", "drc_density_markers"):
-        if key not in flow:
-            raise DatasheetError(f"{flow_run}: no figure {key}")
+    power = required(run_dir(folder, "pyrac", "power", "tt"),
+                     ("power_uw", "ladder_uw", "refp_uw", "refn_uw", "slices_uw", "clkbuf_uw", "iref_ua"))
+    cin_keys = ("cin_low_pf", "cin_high_pf")
+    kick = [required(run_dir(folder, "pyrac_array", "kick", corner), cin_keys) for corner in CORNERS]
+    cin = {key: [k[key] for k in kick] for key in cin_keys}
+    flow = required(run_dir(folder, "pyrac", "flow", "tt"), ("cells", "cell_area_um2", "drc_density_markers"))
     agree_run = run_dir(folder, "pyrac", "agree", "tt_sample_1")
     transistor_codes = codes_line(agree_run, "codes")
     model_codes = codes_line(agree_run, "model codes")
