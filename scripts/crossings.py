@@ -26,6 +26,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pyrac import printed  # noqa: E402
 CONFIG = "scripts/crossings.toml"
 CORNERS = ["slow", "ff_lowv", "ff_wcs", "ss_bcs"]
 BENCHES = ["decision", "kick", "noise", "leakage"]
@@ -115,15 +117,12 @@ def corners():
     return found
 
 
-def printed(folder, figure):
-    """The last 'figure = number' that the run's logs hold, or None."""
-    value = None
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.exists():
-            for match in re.finditer(rf"(?m)^{re.escape(figure)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace")):
-                value = float(match[1])
-    return value
+def printed_value(folder, figure):
+    """The last 'figure = number' that the run's logs hold (pyrac.printed), or None."""
+    try:
+        return printed.figures(folder, ("run.log", "post.log")).get(figure)
+    except printed.PrintedError:
+        return None
 
 
 def netlists(runs, corner, bench):
@@ -156,7 +155,7 @@ def result(runs, corner, bench, row, figure):
             for line in csv.DictReader(stream):
                 if line["row"] == row["name"] and line["where"] == corner:
                     return float(line["value"]), ""
-    value = printed(spec / bench / corner, figure)
+    value = printed_value(spec / bench / corner, figure)
     if value is None:
         return None, f"{figure} is in signoff's summary but in no log of {spec / bench / corner}"
     return value, ""

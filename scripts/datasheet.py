@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pyrac import measure  # noqa: E402
+from pyrac import measure, printed  # noqa: E402
 
 CONFIGS = ("pyrac", "pyrac_slice", "pyrac_array")
 CORNERS = ("tt", "slow", "fast", "slow_hot")
@@ -29,7 +29,6 @@ CORNER_WORDS = {
     "fast": "ff, 1.32 V, 70 C, bcs passives",
     "slow_hot": "ss, 1.08 V, 70 C, wcs passives",
 }
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 EXTRACTED = "extracted"
 BUDGET_CORE_MINUTES = 200
 SPECTRUM_FLOOR_DB = -100
@@ -91,30 +90,20 @@ def report(folder, config):
     return json.loads(path.read_text())
 
 
-def figures(run_folder, names=("run.log", "post.log", "command.log")):
-    """Every 'name = number' line of a run folder's logs; a later line wins."""
-    found = {}
-    seen = False
-    for name in names:
-        path = run_folder / name
-        if path.is_file():
-            seen = True
-            for line in path.read_text(errors="replace").splitlines():
-                m = FIGURE.match(line)
-                if m:
-                    found[m.group(1)] = float(m.group(2))
-    if not seen:
-        raise DatasheetError(f"{run_folder}: no log")
-    return found
+def figures(run_folder):
+    """Every 'name = number' line of a run folder's logs (pyrac.printed); a later line wins."""
+    try:
+        return printed.figures(run_folder)
+    except printed.PrintedError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def required(run_folder, names):
     """Every figure of a run folder's logs, failing unless each of names is there and finite."""
-    found = figures(run_folder)
-    for name in names:
-        if name not in found or not math.isfinite(found[name]):
-            raise DatasheetError(f"{run_folder}: no figure {name}")
-    return found
+    try:
+        return printed.required(run_folder, names)
+    except printed.PrintedError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def figure(run_folder, name):

@@ -14,7 +14,6 @@ or a run whose sigma differs from the values read here, stops the script.
 import argparse
 import csv
 import datetime
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +22,8 @@ import numpy as np
 from scipy import stats
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pyrac import printed  # noqa: E402
 FIGURES = ("offset_mv", "offset8_mv", "offset1_mv")   # taps 15, 8 and 1
 
 
@@ -34,12 +35,12 @@ def sample_values(run):
         sys.exit(f"offset_spread: no sample folders under {run}/spec/offset")
     values = {name: [] for name in FIGURES}
     for folder in folders:
-        text = (folder / "run.log").read_text(errors="replace")
+        try:
+            found = printed.required(folder, FIGURES, ("run.log",))
+        except printed.PrintedError as error:
+            sys.exit(f"offset_spread: {error}")
         for name in FIGURES:
-            found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-            if not found:
-                sys.exit(f"offset_spread: {folder.name} printed no {name}")
-            values[name].append(float(found[-1]))
+            values[name].append(found[name])
     return {name: np.array(v) for name, v in values.items()}
 
 
