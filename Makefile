@@ -4,12 +4,13 @@
 #   make test        pytest, then `signoff run` of every configuration in signoff/, then the pending list
 #   make crossings   the short benches once at each crossing corner, outside CI: doc/crossings.md
 #   make flow        the encoder through the stock OpenROAD flow, into build/flow
+#   make macro       the whole macro drawn, its LEF and its t and ckb loads, into build/
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow datasheet
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow datasheet macro
 all: converter
 
 venv: $(VENV)/.done
@@ -37,6 +38,22 @@ layout-png: layout
 flow:
 	flow/run.sh
 
+# The whole macro drawn into build/ (PYRAC architecture, Macro): the slice, array, clock buffer and
+# core (`layout`), the encoder through the flow and its SPICE (`encoder`), then the macro's GDS
+# (layout/pyrac.py), its LEF by Magic's abstract writer (layout/pyrac_lef.tcl), signoff's extraction of
+# the macro and of the cells that drive t and ckb, and the loads that t1..t15 and ckb carry on the
+# extraction against the benches' (scripts/macro_loads.py, design review MR4), failing if one exceeds.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+macro: venv layout encoder
+	$(PY) layout/pyrac.py
+	@mkdir -p build/lef
+	rm -f build/lef/pyrac.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pyrac_lef.tcl > build/lef/magic.log 2>&1 \
+	  || { tail -20 build/lef/magic.log; exit 1; }
+	test -s build/lef/pyrac.lef || { tail -20 build/lef/magic.log; echo "macro: Magic wrote no LEF"; exit 1; }
+	$(SIGNOFF) extract signoff/pyrac_top.toml pyrac pyrac_array pyrac_clkbuf
+	$(PY) scripts/macro_loads.py
+
 converter: venv rtl layout
 	$(SIGNOFF) sim signoff/pyrac.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/pyrac.toml power --corner tt
@@ -45,18 +62,29 @@ pytest: venv rtl
 	$(PY) -m pytest -q tests
 
 # every configuration in signoff/: the drawn slice and array (DRC, LVS, extraction, their rows), then
-# the converter's rows; each prints its verdict, and the pending list follows
+# the converter's rows; each prints its verdict, and the pending list follows. The macro's
+# configuration (signoff/pyrac_top.toml: DRC and LVS of every drawn cell, its LEF, and the sine
+# through the extracted macro, one long ngspice job) starts first and runs beside the others, so that
+# its one job does not add to the elapsed time (design review MR5).
 SIGNOFF_CONFIGS := signoff/pyrac_slice.toml signoff/pyrac_array.toml signoff/pyrac.toml
+SIGNOFF_BESIDE  := signoff/pyrac_top.toml
 # build/signoff/whole-run.txt records the run for the datasheet: its commit, its start and end, and
 # each configuration's processor time (user and system, seconds, GNU time) and elapsed time.
 WHOLE_RUN := build/signoff/whole-run.txt
-signoff: venv rtl layout
+signoff: venv rtl layout macro
 	@mkdir -p build/signoff
 	@{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
 	  echo "cores $$(nproc)"; echo "start $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(WHOLE_RUN)
-	status=0; for c in $(SIGNOFF_CONFIGS); do \
+	status=0; \
+	( /usr/bin/time -o $(WHOLE_RUN).beside -f "config $(SIGNOFF_BESIDE) user %U system %S elapsed %e" \
+	    $(SIGNOFF) run $(SIGNOFF_BESIDE) > build/signoff/beside.log 2>&1; echo $$? > build/signoff/beside.rc ) & \
+	beside=$$!; \
+	for c in $(SIGNOFF_CONFIGS); do \
 	  /usr/bin/time -a -o $(WHOLE_RUN) -f "config $$c user %U system %S elapsed %e" $(SIGNOFF) run $$c || status=1; \
 	done; \
+	wait $$beside; echo "--- $(SIGNOFF) run $(SIGNOFF_BESIDE) (run beside the others)"; cat build/signoff/beside.log; \
+	test "$$(cat build/signoff/beside.rc)" = 0 || status=1; \
+	grep -v '^Command exited with non-zero status' $(WHOLE_RUN).beside >> $(WHOLE_RUN); \
 	echo "end $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(WHOLE_RUN); \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
