@@ -4,12 +4,13 @@
 #   make test        pytest, then `signoff run` of every configuration in signoff/, then the pending list
 #   make crossings   the short benches once at each crossing corner, outside CI: doc/crossings.md
 #   make flow        the encoder through the stock OpenROAD flow, into build/flow
+#   make encoder     the flow, then the encoder's SPICE netlist and GDS for the top (build/cells, build/gds)
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow datasheet
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow encoder datasheet
 all: converter
 
 venv: $(VENV)/.done
@@ -36,6 +37,14 @@ layout-png: layout
 # the encoder through the stock OpenROAD flow on sg13g2_stdcell, into build/flow
 flow:
 	flow/run.sh
+
+# the encoder as a strip over the core: the flow, then its final netlist as SPICE of the kit's cells
+# (build/cells/pyrac_encoder.sp, flow/encoder_spice.py) and its routed GDS (build/gds/pyrac_encoder.gds)
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/pyrac_encoder/base
+encoder: flow
+	$(PYTHON_SYS) flow/encoder_spice.py --netlist $(FLOW_RESULTS)/6_final.v --out build/cells/pyrac_encoder.sp
+	mkdir -p build/gds
+	cp $(FLOW_RESULTS)/6_final.gds build/gds/pyrac_encoder.gds
 
 converter: venv rtl layout
 	$(SIGNOFF) sim signoff/pyrac.toml ramp --corner tt

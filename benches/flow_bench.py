@@ -42,7 +42,8 @@ def metric(path, key):
 
 def density_rules(deck):
     """Names of the rules that the kit's deck runs only with $densityRules: the chip's density after
-    fill, global and in 800 um windows, which a 160 um macro cannot meet on its own."""
+    fill, global and in 800 um windows, which the encoder's strip (696 um x 11.34 um) cannot meet on
+    its own."""
     names, inside = [], False
     for line in read_text(deck).splitlines():
         if line.startswith("if $densityRules"):

@@ -17,12 +17,22 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The platform's power grid needs 25 um from core to die for its ring, and a core wide enough for
-# its TopMetal1 straps: with CORE_UTILIZATION alone the core came out 45 um wide and pdn.tcl stopped
-# (PDN-0185).
-export DIE_AREA      = 0 0 160 160
-export CORE_AREA     = 25 25 135 135
-export PLACE_DENSITY = 0.35
+# A strip over the core (PYRAC architecture, Macro): 696 um wide, as the array and the clock buffer's
+# column below it; PYRAC_ROWS rows of cells, the core inset one row (3.78 um) from the die at top
+# and bottom and 3.84 um (eight sites, keeping the cells on the 0.48 um tracks) at the sides. The
+# platform's grid and its ring do not fit a strip: the design's own grid (flow/pdn.tcl) has Metal1
+# followpins and Metal4 straps on vddd and vss, and every pin is placed by flow/pins.tcl.
+# The row count is the lowest that routed clean with the slacks met (doc/design-notes.md, flow).
+export PYRAC_ROWS   ?= 1
+PYRAC_DIE_HEIGHT    := $(shell awk 'BEGIN { printf "%.2f", ($(PYRAC_ROWS) + 2) * 3.78 }')
+PYRAC_CORE_TOP      := $(shell awk 'BEGIN { printf "%.2f", ($(PYRAC_ROWS) + 1) * 3.78 }')
+export DIE_AREA      = 0 0 696 $(PYRAC_DIE_HEIGHT)
+export CORE_AREA     = 3.84 3.78 692.16 $(PYRAC_CORE_TOP)
+export PLACE_DENSITY ?= 0.70
+export IO_CONSTRAINTS = $(PYRAC_ROOT)/flow/pins.tcl
+export PDN_TCL        = $(PYRAC_ROOT)/flow/pdn.tcl
+export PWR_NETS_VOLTAGES = vddd 1.2
+export GND_NETS_VOLTAGES = vss 0.0
 
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8

@@ -29,7 +29,7 @@ slices -> t[15:1] (hold latches) -> encoder: majority-of-3 bubble fix, one-hot, 
 | clock buffer | cells/pyrac_clkbuf.sp |
 | array (15 slices, Rtop, end dummies) and core (array and clock buffer) | cells/pyrac_array.sp, drawn by layout/pyrac_array.py; cells/pyrac_core.sp |
 | encoder, and its one-vector wrapper for ngspice's d_cosim | rtl/pyrac_encoder.sv, rtl/pyrac_encoder_cosim.sv |
-| encoder through the stock OpenROAD flow | flow/ (config.mk, constraint.sdc, run.sh) |
+| encoder through the stock OpenROAD flow, a strip 696 um x 11.34 um over the core, and its final netlist as SPICE of the kit's cells | flow/ (config.mk, constraint.sdc, pins.tcl, pdn.tcl, run.sh, encoder_spice.py) |
 | converter model and its block runs of the slice | pyrac/model.py, pyrac/blockruns.py |
 | measurements, encoder model, sizing tables | pyrac/measure.py, pyrac/encoder.py, pyrac/tables.py |
 | benches: plain ngspice decks with post scripts, and command benches for the model, the agreement, the encoder and the flow | benches/ |
@@ -113,7 +113,8 @@ signoff/pending.
 
 `.ci/run` installs what the tests use and calls `make test`. Outside CI: `make layout` draws the slice
 and the array into build/gds/, `make layout-png` their pictures, `make flow` the encoder through the
-stock flow into build/flow, `make datasheet` doc/datasheet.md from a whole run, `make crossings` the
+stock flow into build/flow, `make encoder` the flow and then the encoder's SPICE netlist
+(build/cells/pyrac_encoder.sp) and routed GDS (build/gds/pyrac_encoder.gds), `make datasheet` doc/datasheet.md from a whole run, `make crossings` the
 short benches at the crossing corners (doc/crossings.md), `make offset200` the 200-instance offset
 (doc/offset-200.md), `make tables` the gm/ID and delay tables (build/tables/), `make budget`
 doc/error-budget.md from them.

@@ -233,7 +233,44 @@ with 25 um of power ring around the core; the global rules ask 35 % Activ and 15
 and an 800 um window does not fit in it.
 Fix: none in the block. The flow bench prints these markers apart, as drc_density_markers (the
 rules that the deck runs only with its densityRules switch), and counts every other marker in
-violations. The chip's fill must meet them.
+violations. The chip's fill must meet them. The strip over the core (696 um x 11.34 um, the note
+below) gives the same 15 rules' markers (flow bench run of 2026-12-25).
+
+## Flow: the encoder as a strip over the core, and its height
+The encoder is drawn as a strip 696 um wide over the core (PYRAC architecture, Macro; design review
+MR4), the core inset one row (3.78 um) from the die at top and bottom and 3.84 um at the sides, with
+the design's own power grid (flow/pdn.tcl) and pins (flow/pins.tcl). Height trials, 2026-12-25,
+each `PYRAC_ROWS=N PLACE_DENSITY=D flow/run.sh build/trials/NAME/flow`, read with the flow bench's
+own readers (the first four with the straps 0.8 um left of their places, the slip below):
+| rows | die height | PLACE_DENSITY | result |
+|---|---|---|---|
+| 2 | 15.12 um | 0.35 | routed, 0 routing, antenna and DRC violations; setup 42.04 ns, hold 99.76 ns |
+| 1 | 11.34 um | 0.35 | global placement stopped (GPL-0305, diverged) |
+| 1 | 11.34 um | 0.50 | GPL-0305 |
+| 1 | 11.34 um | 0.60 | GPL-0305 |
+| 1 | 11.34 um | 0.70 | routed, 0 violations; setup 41.75 ns, hold 99.75 ns |
+| 1 | 11.34 um | 0.80 | routed, 0 violations; setup 42.12 ns, hold 99.75 ns |
+
+One row is the lowest a core inset one row from the die can be, so the strip is 696 um x 11.34 um
+with PLACE_DENSITY 0.70. The flow bench on it (`signoff sim signoff/pyrac.toml flow --out
+build/sim-flow`, 2026-12-25, ended 00:07 UTC): setup slack 41.746 ns, hold slack 99.754 ns, violations 0,
+15 density markers apart, 87 cells, 1086.8 um2.
+
+## Flow: global placement diverged on a single row
+Seen: with one row of cells (688 um x 3.78 um, 31 % of it cells before repair) the flow stopped in
+global placement with GPL-0305 (RePlAce diverged, step length Inf or NaN) at PLACE_DENSITY 0.35,
+0.50 and 0.60.
+Cause: not traced inside the placer; the message names numerical instability or a high placement
+density, and raising the target density, not lowering it, is what placed the row.
+Fix: PLACE_DENSITY 0.70 (0.80 also placed and routed clean); the trials are in the note above.
+
+## Flow: the power straps 0.8 um left of their places
+Seen: the first strips' DEF had the Metal4 straps centred at x = 35.2, 195.2, ... instead of 36.0,
+196.0, ...
+Cause: flow/pdn.tcl gave add_pdn_stripe's -offset as the strap's left edge from the core's edge;
+pdngen takes it as the strap's centre.
+Fix: -offset is the centre less the core's left edge (3.84 um); the DEF of the bench's run has the
+straps centred at 36, 196, 356, 516 and 676 um.
 
 ## Hand-run figures behind the cells' sizes
 The cells' comments give each device group's reason in a line or two; the figures behind them, from
