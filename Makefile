@@ -22,12 +22,18 @@ include rtl/rtl.mk
 
 # the drawn slice: the kit's PCells read by KLayout ($PYTHON_EXE), placed and wired by gdstk; the same
 # script writes the array's end dummy (build/layout/pyrac_slice_dummy.gds)
-layout: build/gds/pyrac_slice.gds build/gds/pyrac_array.gds
+layout: build/gds/pyrac_slice.gds build/gds/pyrac_array.gds build/gds/pyrac_clkbuf.gds build/gds/pyrac_core.gds
 build/gds/pyrac_slice.gds: layout/pyrac_slice.py layout/kit_cells.py $(VENV)/.done
 	$(PY) layout/pyrac_slice.py
 # the drawn array: fifteen slices, Rtop and the two end dummies, tiled by gdstk
 build/gds/pyrac_array.gds: layout/pyrac_array.py build/gds/pyrac_slice.gds
 	$(PY) layout/pyrac_array.py
+# the drawn clock buffer, read and placed as the slice is
+build/gds/pyrac_clkbuf.gds: layout/pyrac_clkbuf.py layout/pyrac_slice.py layout/kit_cells.py $(VENV)/.done
+	$(PY) layout/pyrac_clkbuf.py
+# the drawn core: the array and the clock buffer in its column; prints its ports and its density
+build/gds/pyrac_core.gds: layout/pyrac_core.py build/gds/pyrac_array.gds build/gds/pyrac_clkbuf.gds
+	$(PY) layout/pyrac_core.py
 
 # small plots of the drawn slice and array (doc/layout_slice.png, doc/layout_array.png), by KLayout
 layout-png: layout

@@ -12,8 +12,7 @@
 * script (benches/kick_post.py) reads each tap 1 ns before the eleven rising edges (the last at the
 * end of the run) against its value at the end of settling, and checks the hold latches' decisions.
 * After the transient, small-signal runs give VIN's capacitance for the datasheet.
-* pyrac_array comes from signoff, extracted from its layout, and the clock buffer's schematic through
-* the configuration's spice include.
+* pyrac_array and pyrac_clkbuf come from signoff, each extracted from its layout.
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param lsb={(refp-refn)/16} t0=5u tper=1u
 Vdd vdd 0 {vdd}

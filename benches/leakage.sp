@@ -4,8 +4,7 @@
 * sit at a rail (each t within 0.1 vdd of a rail at the end of the run); I(VDD) is averaged over
 * 5 us to 15 us of the same transient. A latch off the rails prints no leak_na. The clock buffer and the array (pyrac_core's two instances) have supplies
 * of their own, so that each block's share prints (clkbuf_na, array_na); leak_na is their sum.
-* pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
-* schematic too (the configuration's spice include)
+* pyrac_array (and the slices in it) and pyrac_clkbuf come from signoff, extracted from their layouts
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000
 Vbuf vdd_buf 0 {vdd}
 Varr vdd 0 {vdd}

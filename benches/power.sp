@@ -5,8 +5,7 @@
 * after t0 (REFN's term is negative: it sinks the ladder current). The clock buffer and the array
 * (pyrac_core's two instances) have supplies of their own so that each block's share prints.
 * It also prints the reference current.
-* pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
-* schematic too (the configuration's spice include)
+* pyrac_array (and the slices in it) and pyrac_clkbuf come from signoff, extracted from their layouts
 .include encoder_cosim.inc
 .include encoder_load.inc
 .param vdd=1.2 refp=1.05 refn=0.55 rsrc=1000

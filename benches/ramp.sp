@@ -3,8 +3,8 @@
 * then vin rises 1/8 LSB per clock from refn - LSB/2 to refp + LSB/2: 136 steps. Each step is
 * applied in the middle of the precharge before its evaluation. The post script reads the hold
 * latches' thermometer and the encoder's code after each evaluation.
-* pyrac_array (and the slices in it) comes from signoff, extracted from its layout; the clock buffer's
-* schematic too (the configuration's spice include); the core from here
+* pyrac_array (and the slices in it) and pyrac_clkbuf come from signoff, extracted from their layouts;
+* the core from here
 .include ../cells/pyrac_core.sp
 .include encoder_cosim.inc
 .include encoder_load.inc

@@ -1,4 +1,5 @@
 * PYRAC clock buffer: clk -> I1 -> ckb (encoder register) -> I2 -> ck (the fifteen comparators)
+* Drawn by layout/pyrac_clkbuf.py (I1 left, I2 right, each NMOS under its PMOS).
 .subckt pyrac_clkbuf clk ck ckb vdd vss
 
 * I1

@@ -67,10 +67,43 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (
      "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
      "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
+# the kit's no-fill layers (datatype 23 of each filled layer, sg13g2.lyp): the chip's fill scripts
+# keep Activ, GatPoly and metal fill out of them (design review MR2)
+NOFILL = {"Activ": (1, 23), "GatPoly": (5, 23), "Metal1": (8, 23), "Metal2": (10, 23), "Metal3": (30, 23),
+          "Metal4": (50, 23), "Metal5": (67, 23), "TopMetal1": (126, 23), "TopMetal2": (134, 23)}
+NOFILL_GAP = 0.5       # between the GatPoly no-fill boxes of neighbouring slices (nofill_shapes)
+NOFILL_HOLE = 0.5      # Activ's no-fill keeps this clear of GatPoly (nofill_shapes)
+POLYRES = (128, 0)     # the rhigh body's marker (the body has no GatPoly)
 
 
 def um(v):
     return f"{v:g}u"
+
+
+def nofill_shapes(cell, x0, x1, y1, keep_out=()):
+    """The no-fill layers over the box x0..x1, 0..y1 of a flat cell.
+
+    GatPoly's stops NOFILL_GAP / 2 short of each side edge: one GatPoly no-fill region may span at
+    most 400 um (GFil.i), and the array is 680 um wide. Activ's leaves holes NOFILL_HOLE around the
+    cell's GatPoly and PolyRes and around each keep_out box (x0, y0, x1, y1: a resistor that the level
+    above places there): Magic reads Activ's no-fill as an obstruction on its active plane, which
+    holds poly and the rhigh body too, and there it cut gates and resistors out of the extraction.
+    The kit's Activ and GatPoly fill (its sg13g2_filler_ActGatP macro) places either filler only
+    outside both layers' no-fill and keep-out regions, so the gaps (under Activ's no-fill) and the
+    holes (under GatPoly's) get none."""
+    out = []
+    for name, (layer, dtype) in NOFILL.items():
+        inset = NOFILL_GAP / 2 if name == "GatPoly" else 0.0
+        region = gdstk.rectangle((x0 + inset, 0), (x1 - inset, y1), layer=layer, datatype=dtype)
+        if name != "Activ":
+            out.append(region)
+            continue
+        boxes = list(keep_out) + [(a, b, c, d) for (a, b), (c, d) in (
+            p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) in (L["poly"], POLYRES))]
+        holes = [gdstk.rectangle((snap(a - NOFILL_HOLE), snap(b - NOFILL_HOLE)),
+                                 (snap(c + NOFILL_HOLE), snap(d + NOFILL_HOLE))) for a, b, c, d in boxes]
+        out += gdstk.boolean(region, holes, "not", layer=layer, datatype=dtype)
+    return out
 
 
 # every kit device that the slice draws: cell name -> PCell and its parameters
@@ -631,6 +664,14 @@ def draw(dev, dummy=False):
                     via(X(s, u), yb, "m1", "m3")
 
     top.flatten()
+    # ================= no fill (MR2): the kit's no-fill layers over the whole pitch box ==============
+    # The comparator, the stubs and the ladder lie inside it; the boxes of slices and dummies tile edge
+    # to edge, so the array is one no-fill region (nofill_shapes).
+    # the segment's footprint stays clear in the dummy too, where the array places Rtop
+    seg = (r_x0 - 0.43, r_top - RSEG_W, r_x0 + RSEG_L + 0.43, r_top)
+    for poly in nofill_shapes(top, 0, W, H, keep_out=[seg]):
+        top.add(poly)
+
     lib = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
     lib.add(top)
     out = DUMMY_GDS if dummy else OUT_GDS

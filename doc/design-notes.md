@@ -407,3 +407,28 @@ of the tree built side by side five times: 2 of 20 builds failed, with FileNotFo
 Fix: layout/pyrac_slice.py gives each KLayout run a temporary folder of its own (TMPDIR), removed
 after it. The same four copies ten times: 0 of 40 failed, and the slice's shapes equal the ones
 built before. The three fault patches on the slice script were rebuilt against its new lines.
+
+## No fill: one GatPoly no-fill box over the array is too large (GFil.i)
+Seen: `signoff run signoff/pyrac_array.toml --only drc` (2026-12-24, the slice drawing every no-fill
+layer over its whole 40 um pitch box): 'GFil.i Max. GatPoly:nofill area is 400.0 um x 400.0 um', one
+marker at (340, 51.42), the array's middle.
+Cause: the kit allows a GatPoly no-fill region of at most 400 um across; boxes that tile edge to edge
+merge into one region 680 um wide.
+Fix: GatPoly's no-fill box stops 0.25 um short of each side edge of every slice, dummy and the clock
+column (a 0.5 um gap between neighbours); the other no-fill layers still tile. The kit's Activ and
+GatPoly fill (its sg13g2_filler_ActGatP macro) places a filler only outside both layers' no-fill
+regions, and Activ's covers the gaps. Same command after the change: DRC passes.
+
+## No fill: Magic drops the gates and the rhigh body under Activ's no-fill
+Seen: `signoff run build/... --only drc,lvs` (a scratch configuration of the core, array, slice and
+clock buffer, 2026-12-24), every no-fill layer over the pitch box: DRC passes, LVS fails on the
+slice ('rhigh: 0 in the layout, 1 in the schematic', 18 NMOS against 12, 48 nets against 18) and
+likewise on the array and the core; the clock buffer, without no-fill layers, matches.
+Cause: Magic reads the kit's no-fill layers as obstruction types, and Activ's (1/23) lands on its
+active plane, which holds poly and the rhigh body too: painted everywhere but on Activ, it cuts the
+field poly of every gate and the resistor's body (PolyRes, no GatPoly) out of the extraction.
+Extracting the slice's flat GDS with each no-fill layer removed in turn: only removing 1/23 gives
+back the 33 devices and the rhigh.
+Fix: Activ's no-fill leaves a hole 0.5 um around each GatPoly and PolyRes shape and around the
+segment's footprint (in the dummy too, where the array places Rtop); the holes lie under GatPoly's
+no-fill, so the kit's fill still puts nothing there. Same command: LVS and DRC pass for all four.
