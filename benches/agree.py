@@ -125,10 +125,12 @@ class Session:
 # the deck
 
 def write_deck(folder, header, netlist):
-    """benches/agree.sp with the run's header and netlist, and the encoder's include, in folder."""
+    """benches/agree.sp with the run's header and netlist, and the encoder's includes (its d_cosim
+    instance and its load on t and ckb), in folder."""
     folder = Path(folder)
     encoder = (ROOT / "benches" / "encoder_cosim.inc").read_text()
     (folder / "encoder_cosim.inc").write_text(encoder.replace("$ROOT", str(ROOT)))
+    (folder / "encoder_load.inc").write_text((ROOT / "benches" / "encoder_load.inc").read_text())
     deck = (ROOT / "benches" / "agree.sp").read_text()
     deck = deck.replace(".include $SIGNOFF_HEADER", f".include {header}")
     deck = deck.replace(".include $SIGNOFF_NETLIST", f".include {netlist}")

@@ -1,9 +1,10 @@
 * PYRAC agreement bench: one mismatch instance of the extracted array, clocked, then held stiff
 * benches/agree.py fills in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes encoder_cosim.inc with $ROOT
-* into the run folder, and drives the session.
+* and encoder_load.inc into the run folder, and drives the session.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include encoder_cosim.inc
+.include encoder_load.inc
 .param t0=5u tper=1u nsamp=64 fin={31/64/tper} phase=0.04908738521234052
 
 * the converter as benches/power.sp wires it

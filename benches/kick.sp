@@ -40,7 +40,7 @@ Rin vin_s vin {rsrc}
 * the clock buffer and the array, wired as in pyrac_core
 Xbuf clk ck ckb vdd 0 pyrac_clkbuf
 Xarr vin refp refn ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 pyrac_array
-* the encoder's input load on each t; ckb's register load is left out, ckb being off the array
+* the encoder's load on each t and on ckb
 .include encoder_load.inc
 .save v(vin) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(xarr.tap1) v(xarr.tap2) v(xarr.tap3) v(xarr.tap4) v(xarr.tap5) v(xarr.tap6) v(xarr.tap7)

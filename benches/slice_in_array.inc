@@ -1,7 +1,7 @@
 * benches/slice_in_array.inc: what one slice sees of the converter around it, for the slice benches
 * (offset, decision, noise). Its clock comes as in the converter: the bench's source on clk_s through
 * rsrc into pyrac_clkbuf (a cell that signoff supplies), and ck carries, besides this slice, the clock
-* load of the other fourteen and the ck bus; t carries the encoder's input load. tb drives nothing in
+* load of the other fourteen and the ck bus; t and ckb carry the encoder's load. tb drives nothing in
 * the converter, so it stays unloaded. Needs .param vdd and rsrc, and the nodes vdd and clk_s.
 Rck clk_s clk {rsrc}
 Xbuf clk ck ckb vdd 0 pyrac_clkbuf
@@ -12,5 +12,6 @@ Cck14 ck 0 182f
 * the ck bus across the array: 750 um at 0.18 fF/um, 135 fF (an estimate; the drawn array's
 * extraction gives 165 fF of wiring on ck over all seventeen slice pitches, this slice's included).
 Cwck ck 0 135f
-* the encoder's input load on t, as benches/encoder_load.inc estimates it: 42 fF.
+* the encoder's load on t and on ckb, as benches/encoder_load.inc carries them: 42 fF and 45 fF.
 Cenc t 0 42f
+Cckb ckb 0 45f

@@ -114,7 +114,10 @@ def main():
         box(layer, x0, cy1 - T_WIDTH, x1, py1 + y_enc)
 
     # vss: the core's two Metal4 lines up into the encoder's vss straps
-    vss_straps = [b for layer, b in enc_pins.get("vss", []) if layer == METAL["Metal4"]]
+    # (the flow labels one strap of each net; every strap is a Metal4 pin shape, and LVS tells the nets)
+    one(enc_pins, "vss", "the encoder")
+    vss_straps = [(b[0][0], b[0][1], b[1][0], b[1][1]) for b in
+                  (p.bounding_box() for p in enc.polygons if (p.layer, p.datatype) == (METAL["Metal4"], PIN_TYPE))]
     for x, y, layer in one(core_ports, "vss", "the core"):
         if not cy1 - EDGE <= y <= cy1:
             continue
