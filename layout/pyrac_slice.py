@@ -67,10 +67,13 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (
      "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
      "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
-# the kit's no-fill layers (datatype 23 of each filled layer, sg13g2.lyp): the chip's fill scripts
-# keep Activ, GatPoly and metal fill out of them (design review MR2)
-NOFILL = {"Activ": (1, 23), "GatPoly": (5, 23), "Metal1": (8, 23), "Metal2": (10, 23), "Metal3": (30, 23),
-          "Metal4": (50, 23), "Metal5": (67, 23), "TopMetal1": (126, 23), "TopMetal2": (134, 23)}
+# the kit's layers that keep the chip's fill out (design review MR2; sg13g2.lyp): Activ.nofill and
+# GatPoly.nofill for the front end's fill, and NoMetFiller for the fill of Metal1 to Metal5, TopMetal1
+# and TopMetal2, which the kit's metal fill macros keep out of as they keep out of each metal's own
+# nofill. Each Metal*.nofill layer, read by Magic as an obstruction on its metal's plane, took most of
+# the wiring capacitance out of signoff's extraction (design notes); NoMetFiller is no electrical layer
+# for Magic.
+NOFILL = {"Activ": (1, 23), "GatPoly": (5, 23), "NoMetFiller": (160, 0)}
 NOFILL_GAP = 0.5       # between the GatPoly no-fill boxes of neighbouring slices (nofill_shapes)
 NOFILL_HOLE = 0.5      # Activ's no-fill keeps this clear of GatPoly (nofill_shapes)
 POLYRES = (128, 0)     # the rhigh body's marker (the body has no GatPoly)
@@ -81,7 +84,7 @@ def um(v):
 
 
 def nofill_shapes(cell, x0, x1, y1, keep_out=()):
-    """The no-fill layers over the box x0..x1, 0..y1 of a flat cell.
+    """The no-fill layers (NOFILL) over the box x0..x1, 0..y1 of a flat cell.
 
     GatPoly's stops NOFILL_GAP / 2 short of each side edge: one GatPoly no-fill region may span at
     most 400 um (GFil.i), and the array is 680 um wide. Activ's leaves holes NOFILL_HOLE around the

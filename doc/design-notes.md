@@ -432,3 +432,19 @@ back the 33 devices and the rhigh.
 Fix: Activ's no-fill leaves a hole 0.5 um around each GatPoly and PolyRes shape and around the
 segment's footprint (in the dummy too, where the array places Rtop); the holes lie under GatPoly's
 no-fill, so the kit's fill still puts nothing there. Same command: LVS and DRC pass for all four.
+
+## No fill: the metals' no-fill layers take the wiring capacitance out of the extraction
+Seen: with Metal1..5, TopMetal1 and TopMetal2 no-fill boxes over every slice, DRC and LVS passed but
+`signoff sim signoff/pyrac.toml decision --corner tt` (2026-12-25) gave 19.6 ns against the whole
+run's 23.8 ns, and `signoff run signoff/pyrac_array.toml` a kickback of 0.0186 LSB against 0.0219;
+the slice's extracted wiring was 24.1 fF and the array's 368.5 fF (report figures wiring_fF).
+Cause: Magic reads each Metal*.nofill layer as an obstruction type on its metal's plane, painted
+wherever that metal is absent, so neighbouring wires and the substrate couple to a layer that is no
+net. Magic on the slice's flat GDS: 124.2 fF of capacitance with no no-fill layer, 24.1 fF with all
+of them; each metal's alone removed 16 to 31 fF, TopMetal2's none.
+Fix: the metals' fill is kept out by the kit's NoMetFiller layer (160/0), which the kit's metal and
+top-metal fill macros keep out of as they do each metal's no-fill, and which Magic reads as a
+non-electrical fill block: the slice's extraction is 124.2 fF with it as without. Activ's and
+GatPoly's no-fill stay (nothing else keeps that fill out); with them the slice extracts 122.85 fF,
+1.3 fF (1.1 %) less than with no no-fill layer. After the change: decision 23.7 ns at tt (same
+command), kickback 0.0218 LSB, slice wiring 122.85 fF, array 1838 fF.
