@@ -28,6 +28,7 @@ GAP = 2.0              # core top edge to the encoder's die: room for nothing bu
 T_WIDTH = 0.3          # the core's t and ckb lines (Metal2)
 VSS_WIDTH = 1.6        # the core's vss lines and the encoder's vss straps (Metal4)
 GRID = 0.005
+PIN_OVERLAP = 0.4      # a joining wire ends this far into its pin: the flow's own wire leaves the pin's top
 EDGE = 1.0             # a label this near the core's top edge marks a line that leaves it there
 METAL = {"Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL_TYPE, PIN_TYPE = 25, 2
@@ -111,7 +112,7 @@ def main():
         x0, x1 = min(x - T_WIDTH / 2, px0), max(x + T_WIDTH / 2, px1)
         if x1 - x0 > 1.0:
             sys.exit(f"pyrac: {pin} is {x1 - x0:.2f} um across from {net}: not straight over it")
-        box(layer, x0, cy1 - T_WIDTH, x1, py1 + y_enc)
+        box(layer, x0, cy1 - T_WIDTH, x1, py0 + y_enc + PIN_OVERLAP)
 
     # vss: the core's two Metal4 lines up into the encoder's vss straps
     # (the flow labels one strap of each net; every strap is a Metal4 pin shape, and LVS tells the nets)
