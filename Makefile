@@ -37,8 +37,9 @@ build/gds/pyrac_clkbuf.gds: layout/pyrac_clkbuf.py layout/pyrac_slice.py layout/
 build/gds/pyrac_core.gds: layout/pyrac_core.py build/gds/pyrac_array.gds build/gds/pyrac_clkbuf.gds
 	$(PY) layout/pyrac_core.py
 
-# small plots of the drawn slice and array (doc/layout_slice.png, doc/layout_array.png), by KLayout
-layout-png: layout
+# small plots of the drawn slice, array and macro (doc/layout_slice.png, doc/layout_array.png,
+# doc/layout_macro.png), by KLayout
+layout-png: macro
 	$(PYTHON_EXE) scripts/layout_png.py
 
 # the encoder through the stock OpenROAD flow on sg13g2_stdcell, into build/flow

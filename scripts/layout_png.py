@@ -1,8 +1,8 @@
-"""Small PNG plots of the drawn slice and array, in the kit's layer colours, for the datasheet.
+"""Small PNG plots of the drawn slice, array and macro, in the kit's layer colours, for the datasheet.
 
-Run with the KLayout Python ($PYTHON_EXE) from the project's root, after `make layout`:
+Run with the KLayout Python ($PYTHON_EXE) from the project's root, after `make macro`:
     $PYTHON_EXE scripts/layout_png.py
-writes doc/layout_slice.png and doc/layout_array.png from build/gds (every level of the hierarchy,
+writes doc/layout_slice.png, doc/layout_array.png and doc/layout_macro.png from build/gds (every level of the hierarchy,
 whole cell in view, white background, no grid or labels).
 """
 import os
@@ -13,9 +13,11 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LYP = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-# cell, GDS, PNG, width and height in pixels (about the cell's aspect: slice 40 x 103 um, array 680 x 103 um)
+# cell, GDS, PNG, width and height in pixels (about the cell's aspect: slice 40 x 103 um, array 680 x 103 um,
+# macro 696 x 116 um)
 PLOTS = [("pyrac_slice", "build/gds/pyrac_slice.gds", "doc/layout_slice.png", 400, 1000),
-         ("pyrac_array", "build/gds/pyrac_array.gds", "doc/layout_array.png", 2000, 320)]
+         ("pyrac_array", "build/gds/pyrac_array.gds", "doc/layout_array.png", 2000, 320),
+         ("pyrac", "build/gds/pyrac.gds", "doc/layout_macro.png", 2000, 360)]
 MAX_BYTES = 150_000
 
 
