@@ -1,11 +1,11 @@
-* benches/encoder_load.inc: the encoder's load on each t (42 fF) and on ckb (55 fF), for the decks that
+* benches/encoder_load.inc: the encoder's load on each t (42 fF) and on ckb (35 fF), for the decks that
 * simulate the core without the encoder's transistors (the encoder runs in d_cosim, whose bridges draw
 * nothing). `make macro` (scripts/macro_loads.py) checks both against the drawn macro's extraction
 * and fails when one of these is smaller (design review MR4).
 *
 * t: first estimated for the encoder beside the array: 7 cell inputs of 3.4 fF and 100 um of Metal2 at
 * 0.18 fF/um, 42 fF. On the drawn macro each t meets its therm pin straight above it and one port
-* buffer's input: 3.9 to 15.8 fF beyond the array's own wire (`make macro`, 2026-12-25). 42 fF stays,
+* buffer's input: 3.7 to 15.8 fF beyond the array's own wire (`make macro`, 2026-12-25). 42 fF stays,
 * above every one of them.
 Cenc1 t1 0 42f
 Cenc2 t2 0 42f
@@ -23,7 +23,7 @@ Cenc13 t13 0 42f
 Cenc14 t14 0 42f
 Cenc15 t15 0 42f
 * ckb: the core's wire from the clock buffer up to the encoder, the top's join, and the encoder's clk
-* net to the clock tree's first buffer (an sg13g2_buf_16 that the flow's tree placed 223 um along the
-* strip, 18.4 fF of input at most over the kit's three Liberty files): 44.7 fF beyond the clock
-* buffer's own wire on the drawn macro's extraction (`make macro`, 2026-12-25), taken as 55 fF.
-Cckb ckb 0 55f
+* net to the clock tree's first buffer (an sg13g2_buf_2, 2.8 fF of input at most over the kit's three
+* Liberty files): 25.9 fF beyond the clock buffer's own wire on the drawn macro's extraction
+* (`make macro`, 2026-12-25), taken as 35 fF.
+Cckb ckb 0 35f

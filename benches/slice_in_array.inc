@@ -12,6 +12,6 @@ Cck14 ck 0 182f
 * the ck bus across the array: 750 um at 0.18 fF/um, 135 fF (an estimate; the drawn array's
 * extraction gives 165 fF of wiring on ck over all seventeen slice pitches, this slice's included).
 Cwck ck 0 135f
-* the encoder's load on t and on ckb, as benches/encoder_load.inc carries them: 42 fF and 55 fF.
+* the encoder's load on t and on ckb, as benches/encoder_load.inc carries them: 42 fF and 35 fF.
 Cenc t 0 42f
-Cckb ckb 0 55f
+Cckb ckb 0 35f

@@ -34,9 +34,12 @@ export PDN_TCL        = $(PYRAC_ROOT)/flow/pdn.tcl
 export PWR_NETS_VOLTAGES = vddd 1.2
 export GND_NETS_VOLTAGES = vss 0.0
 
-# Liberty's fanout limit of 8 binds the clock tree too.
+# Liberty's fanout limit of 8 binds the clock tree too. The tree drives four registers: with the
+# platform's buffers it put three sg13g2_buf_16 on ckb (18.4 fF of input on the core's ckb, and their
+# switching on VDDD); sg13g2_buf_2 is enough for four clock pins.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2
 
 # tracks on the cells' grid, and 30 % of each routing layer held back in global routing
 export MAKE_TRACKS   = $(PYRAC_ROOT)/flow/make_tracks.tcl
