@@ -58,7 +58,8 @@ encoder: flow
 # core (`layout`), the encoder through the flow and its SPICE (`encoder`), then the macro's GDS
 # (layout/pyrac.py), its LEF by Magic's abstract writer (layout/pyrac_lef.tcl), signoff's extraction of
 # the macro and of the cells that drive t and ckb, and the loads that t1..t15 and ckb carry on the
-# extraction against the benches' (scripts/macro_loads.py, design review MR4), failing if one exceeds.
+# extraction against the benches' (scripts/macro_loads.py, design review MR4, into
+# build/macro_loads.txt for the datasheet), failing if one exceeds.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 macro: venv layout encoder
 	$(PY) layout/pyrac.py
@@ -68,7 +69,7 @@ macro: venv layout encoder
 	  || { tail -20 build/lef/magic.log; exit 1; }
 	test -s build/lef/pyrac.lef || { tail -20 build/lef/magic.log; echo "macro: Magic wrote no LEF"; exit 1; }
 	$(SIGNOFF) extract signoff/pyrac_top.toml pyrac pyrac_array pyrac_clkbuf
-	$(PY) scripts/macro_loads.py
+	$(PY) scripts/macro_loads.py > build/macro_loads.txt; status=$$?; cat build/macro_loads.txt; exit $$status
 
 converter: venv rtl layout
 	$(SIGNOFF) sim signoff/pyrac.toml ramp --corner tt

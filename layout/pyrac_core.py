@@ -23,6 +23,7 @@ import pyrac_clkbuf as cb  # noqa: E402
 
 ARRAY_GDS = ROOT / "build/gds/pyrac_array.gds"
 OUT_GDS = ROOT / "build/gds/pyrac_core.gds"
+DENSITY_TXT = ROOT / "build/layout/pyrac_core_density.txt"   # the same figures, one 'name = number' a line
 
 X_ARRAY = 16.0         # the clock column's width; the array's origin is at (X_ARRAY, 0)
 W_SLICE = 40.0
@@ -138,22 +139,26 @@ def main():
           f"-> {OUT_GDS.relative_to(ROOT)}")
     for name, layer, where in ports:
         print(f"  {name:5s} {where}")
-    print(density_line(top, width, height))
+    line, percent = density_line(top, width, height)
+    print(line)
+    DENSITY_TXT.parent.mkdir(parents=True, exist_ok=True)
+    DENSITY_TXT.write_text("".join(f"density_{name.lower()}_pct = {v:.2f}\n" for name, v in percent.items()))
 
 
 def density_line(top, width, height):
-    """The core's own density of each filled layer inside its no-fill region (the whole core)."""
+    """The core's own density of each filled layer inside its no-fill region (the whole core): the
+    printed line, and {layer: percent}."""
     flat = top.copy("pyrac_core_flat", deep_copy=True)
     flat.flatten()
     region = gdstk.rectangle((0, 0), (width, height))
     area = width * height
-    parts = []
+    percent = {}
     for name, (layer, dtype) in DENSITY.items():
         polys = [p for p in flat.polygons if (p.layer, p.datatype) == (layer, dtype)]
         merged = gdstk.boolean(polys, [region], "and", layer=layer, datatype=dtype)
-        parts.append(f"{name} {100 * sum(p.area() for p in merged) / area:.1f} %")
+        percent[name] = 100 * sum(p.area() for p in merged) / area
     return (f"core density inside its no-fill region ({width:g} x {height:g} um, the whole core): "
-            + ", ".join(parts))
+            + ", ".join(f"{name} {v:.1f} %" for name, v in percent.items())), percent
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pyrac import measure, printed  # noqa: E402
 
-CONFIGS = ("pyrac", "pyrac_slice", "pyrac_array")
+CONFIGS = ("pyrac", "pyrac_slice", "pyrac_array", "pyrac_top")
 CORNERS = ("tt", "slow", "fast", "slow_hot")
 CORNER_WORDS = {
     "tt": "tt, 1.2 V, 27 C",
@@ -30,7 +30,7 @@ CORNER_WORDS = {
     "slow_hot": "ss, 1.08 V, 70 C, wcs passives",
 }
 EXTRACTED = "extracted"
-BUDGET_CORE_MINUTES = 200
+BUDGET_CORE_MINUTES = 215      # PYRAC architecture, Simulation budget, with the drawn macro
 SPECTRUM_FLOOR_DB = -100
 
 
@@ -110,6 +110,27 @@ def figure(run_folder, name):
     return required(run_folder, [name])[name]
 
 
+DENSITY_LAYERS = ("activ", "gatpoly", "metal1", "metal2", "metal3", "metal4", "metal5")
+
+
+def built_figures(path, names):
+    """'name = number' figures of a file that `make macro` or the layout scripts wrote in build/."""
+    try:
+        return printed.required(path.parent, names, (path.name,))
+    except printed.PrintedError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def lef_outline(path):
+    """(width, height) of the macro's LEF, its SIZE line."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (`make macro` writes it)")
+    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if not m:
+        raise DatasheetError(f"{path}: no SIZE line")
+    return float(m.group(1)), float(m.group(2))
+
+
 def run_dir(folder, config, bench, where):
     path = folder / config / "spec" / bench / where
     if not path.is_dir():
@@ -146,6 +167,10 @@ CHARACTERISTICS = [
      "stock OpenROAD flow"),
     ("Encoder routing, antenna and DRC violations", "pyrac", "flow_violations", "routed",
      "stock OpenROAD flow"),
+    ("SNDR, 64-sample sine near Nyquist, the drawn macro", "pyrac_top", "sndr_transistor", EXTRACTED,
+     "macro flat: core and routed encoder, codes at D[3:0]"),
+    ("Samples whose code differs from the encoder model's", "pyrac_top", "macro_code_differences",
+     EXTRACTED, "macro, the routed encoder against pyrac.encoder"),
 ]
 
 
@@ -346,6 +371,11 @@ def write(args):
     kick = [required(run_dir(folder, "pyrac_array", "kick", corner), cin_keys) for corner in CORNERS]
     cin = {key: [k[key] for k in kick] for key in cin_keys}
     flow = required(run_dir(folder, "pyrac", "flow", "tt"), ("cells", "cell_area_um2", "drc_density_markers"))
+    macro = required(run_dir(folder, "pyrac_top", "macro", "tt"), ("ckb_rise_ns", "ckb_lead_ns", "encoder_uw"))
+    built = Path(args.built)
+    loads = built_figures(built / "macro_loads.txt", [f"load_t{k}_ff" for k in range(1, 16)] + ["load_ckb_ff"])
+    density = built_figures(built / "layout/pyrac_core_density.txt", [f"density_{n}_pct" for n in DENSITY_LAYERS])
+    lef_size = lef_outline(built / "lef/pyrac.lef")
     agree_run = run_dir(folder, "pyrac", "agree", "tt_sample_1")
     transistor_codes = codes_line(agree_run, "codes")
     model_codes = codes_line(agree_run, "model codes")
@@ -362,7 +392,8 @@ def write(args):
     figs = {}
     for config in CONFIGS:
         figs.update(reports[config].get("figures", {}))
-    for key in ("pyrac_slice.area_um2", "pyrac_array.area_um2"):
+    for key in ("pyrac_slice.area_um2", "pyrac_array.area_um2", "pyrac_core.area_um2", "pyrac.area_um2",
+                "pyrac_clkbuf.area_um2"):
         if key not in figs:
             raise DatasheetError(f"report.json: no figure {key}")
     verdicts = {c: reports[c]["verdict"] for c in CONFIGS}
@@ -386,7 +417,9 @@ def write(args):
     w("decoupled by a cap_cmim capacitor, and a capacitor of the same size on VIN in every slice makes")
     w("VIN dip as much as the taps when the comparators start. Each comparator sets an SR hold latch, a")
     w("clock buffer of plain inverters drives them, and a synthesised encoder with three-input bubble")
-    w("correction registers the 4-bit code.")
+    w("correction registers the 4-bit code. The macro is drawn whole: the core (the array with the clock")
+    w("buffer at its slice-1 end) on VDD, and the encoder placed and routed by the stock flow as a strip")
+    w("over the array on its own supply VDDD, each thermometer wire running straight up into its pin.")
     w("")
     w("```")
     w("REFP -+- Rtop -+- tap15 ... tap2 -+- R2 -+- tap1 -+- R1 -+- REFN")
@@ -394,7 +427,7 @@ def write(args):
     w("VIN  --------- slice15 ........ slice2 ......  slice1    |      slice k: segment Rk, stub, Ctap k,")
     w("CLK  - clkbuf -ck--------------------------------------- +      Cvin k, comparator k, hold latch k")
     w("              -ckb -> encoder register")
-    w("t[15:1] -> encoder: majority-of-3 bubble fix, one-hot, ROM, register on ckb -> D[3:0]")
+    w("t[15:1] -> encoder (on VDDD): majority-of-3 bubble fix, one-hot, ROM, register on ckb -> D[3:0]")
     w("```")
     w("")
     w("## Pins")
@@ -405,16 +438,23 @@ def write(args):
     w("| REFP | analog input | reference | upper reference, 1.05 V; sources the ladder current |")
     w("| REFN | analog input | reference | lower reference, 0.55 V; sinks the ladder current |")
     w("| CLK | digital input | VDD | conversion clock, 1 MHz, high for the 100 ns evaluation |")
-    w("| RST_N | digital input | VDD | clears the encoder's output register to 0, low active, asynchronous |")
-    w("| D[3:0] | digital output | VDD | output code, D[0] the least significant bit |")
-    w("| VDD | supply | | 1.08 to 1.32 V |")
-    w("| VSS | ground | | |")
+    w("| RST_N | digital input | VDDD | clears the encoder's output register to 0, low active, asynchronous |")
+    w("| D[3:0] | digital output | VDDD | output code, D[0] the least significant bit (pins D0 to D3) |")
+    w("| VDD | supply | | the core: comparators, hold latches, clock buffer; 1.08 to 1.32 V |")
+    w("| VDDD | supply | | the encoder; VDD's range, the same regulator's output in the MCU |")
+    w("| VSS | ground | | one ground for the core and the encoder (both tap the substrate) |")
+    w("")
+    w(f"Pins on metal at the outline ({lef_size[0]:g} um x {lef_size[1]:g} um, origin at the lower left;")
+    w("build/lef/pyrac.lef, Magic's abstract of the drawn GDS, `make macro`): VIN, CLK, REFN, VDD")
+    w("(Metal3 or Metal2) and VSS at the left edge, REFP at the right edge, RST_N, D0 to D3 and VDDD")
+    w("(Metal2, Metal4) at the top edge.")
     w("")
     w("## Operating conditions")
     w("")
     w("| parameter | min | typ | max | unit |")
     w("|---|---|---|---|---|")
     w("| supply VDD | 1.08 | 1.2 | 1.32 | V |")
+    w("| supply VDDD (every corner sets it equal to VDD) | 1.08 | 1.2 | 1.32 | V |")
     w("| temperature | 0 | 27 | 70 | C |")
     w("| REFP | | 1.05 | | V |")
     w("| REFN | | 0.55 | | V |")
@@ -449,8 +489,9 @@ def write(args):
     w("## Electrical characteristics")
     w("")
     w(f"Figures from {name}; min and max over the corners and instances in 'over', typ the mean at")
-    w("tt. 'extracted' is the drawn slice and array as Magic extracts them (capacitance only), with")
-    w("the clock buffer's schematic, which is not drawn; 'model' is pyrac.model from block runs of the")
+    w("tt. 'extracted' is the drawn cells as Magic extracts them (capacitance only): the slice, the")
+    w("array and the clock buffer under the core's schematic, or for the macro's rows the whole macro")
+    w("flat, its encoder as the routed standard cells; 'model' is pyrac.model from block runs of the")
     w("extracted slice at the same corner; 'RTL' and 'routed' are the encoder in Icarus and after the")
     w("stock OpenROAD flow.")
     w("")
@@ -477,6 +518,20 @@ def write(args):
       "um2 | | layout |")
     w(f"| area, encoder cells ({int(flow['cells'])} cells) | | {flow['cell_area_um2']:.0f} | | um2 | | "
       "routed |")
+    w(f"| area, clock buffer | | {figs['pyrac_clkbuf.area_um2']:.0f} | | um2 | | layout |")
+    w(f"| area, core (array and clock buffer's column) | | {figs['pyrac_core.area_um2']:.0f} | | um2 | | layout |")
+    w(f"| area, macro ({lef_size[0]:g} um x {lef_size[1]:g} um outline) | | {figs['pyrac.area_um2']:.0f} | | "
+      "um2 | | layout |")
+    t_loads = [loads[f"load_t{k}_ff"] for k in range(1, 16)]
+    w(f"| load on t1..t15 beyond the array: wire to the encoder and its pin | {min(t_loads):.1f} | | "
+      f"{max(t_loads):.1f} | fF | the fifteen t | extracted macro, `make macro`; benches carry 42 fF |")
+    w(f"| load on ckb beyond the clock buffer: core wire, encoder's clock net | | {loads['load_ckb_ff']:.1f} | | fF"
+      " | | extracted macro, `make macro`; benches carry 35 fF |")
+    w(f"| ckb rise, 10 to 90 % | | {macro['ckb_rise_ns']:.2f} | | ns | tt | extracted macro, macro bench |")
+    w(f"| ckb's rising edge ahead of ck's falling edge (50 %) | | {macro['ckb_lead_ns']:.2f} | | ns | tt | "
+      "extracted macro, macro bench |")
+    w(f"| encoder power from VDDD, the same sine | | {macro['encoder_uw']:.2f} | | uW | tt | extracted macro, "
+      "macro bench |")
     w("")
     w("Power by block at tt (power bench, extracted):")
     w("")
@@ -494,6 +549,22 @@ def write(args):
     w("696 um x 11.34 um over the core) alone")
     w(f"({int(flow['drc_density_markers'])} markers); they are not counted in the violations row and")
     w("are left to the chip's fill.")
+    w("")
+    w("## No-fill region")
+    w("")
+    w("The whole core (x 0 to 696 um, y 0 to 102.84 um from the macro's lower left corner: every slice,")
+    w("both end dummies and the clock buffer's column) is drawn with the kit's no-fill layers:")
+    w("Activ.nofill and GatPoly.nofill, and NoMetFiller for Metal1 to TopMetal2, so the chip's fill keeps")
+    w("out of the comparators, the tap stubs and the ladder, where offset, kickback and DNL were signed")
+    w("off on an extraction without fill. The core's own density there (layout/pyrac_core.py):")
+    w("")
+    w("| layer | " + " | ".join(n.replace("metal", "Metal").replace("activ", "Activ").replace("gatpoly", "GatPoly")
+                            for n in DENSITY_LAYERS) + " |")
+    w("|---|" + "---|" * len(DENSITY_LAYERS))
+    w("| density, % | " + " | ".join(f"{density[f'density_{n}_pct']:.1f}" for n in DENSITY_LAYERS) + " |")
+    w("")
+    w("The chip's density rules hold over windows far larger than the core, so the fill around the")
+    w("macro must make up for these figures. The encoder's strip is no no-fill region.")
     w("")
     w("## Curves")
     w("")
@@ -519,6 +590,11 @@ def write(args):
     w("![Slice layout](layout_slice.png)")
     w("")
     w("![Array layout](layout_array.png)")
+    w("")
+    w("![Macro layout](layout_macro.png)")
+    w("")
+    w("The macro: the core below (clock buffer's column at the left, the array), the encoder's strip")
+    w("above, joined by fifteen straight t wires, ckb and two vss lines.")
     w("")
     w("## Verification cost")
     w("")
@@ -551,6 +627,8 @@ def main():
     parser.add_argument("--offset200", default="build/offset200")
     parser.add_argument("--offset200-name", required=True,
                         help="the 200-instance run's name, as the datasheet gives it")
+    parser.add_argument("--built", default="build",
+                        help="the build folder of the same run: macro_loads.txt, lef/, layout/")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc")
     args = parser.parse_args()
