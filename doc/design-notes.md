@@ -485,3 +485,38 @@ non-electrical fill block: the slice's extraction is 124.2 fF with it as without
 GatPoly's no-fill stay (nothing else keeps that fill out); with them the slice extracts 122.85 fF,
 1.3 fF (1.1 %) less than with no no-fill layer. After the change: decision 23.7 ns at tt (same
 command), kickback 0.0218 LSB, slice wiring 122.85 fF, array 1838 fF.
+
+## Macro: a joining wire wider than its pin made Metal2 notches
+
+Seen: the first DRC of the drawn macro (`signoff run signoff/pyrac_top.toml --only drc,lvs,pex,lef`,
+2026-12-25) failed M2.b (0.21 um space or notch) at six places, each where a t wire or ckb met its
+encoder pin. Cause: the flow snaps each pin to its 0.48 um track, so a pin lies up to 0.22 um beside
+the core's t line, and layout/pyrac.py drew one rectangle over both, 0.35 to 0.54 um wide, up to the
+pin's top end, where the flow's own 0.2 um wire leaves the pin: the wide rectangle's top corner and
+that wire made a notch. Fix: the joining wire ends 0.4 um into the pin (PIN_OVERLAP), well below the
+flow's wire; DRC of all six cells then passed.
+
+## Macro: the clock tree put three sg13g2_buf_16 on ckb
+
+Seen: `make macro` (2026-12-25) printed 44.7 fF on ckb beyond the clock buffer's own wire, against the
+45 fF first set in the benches. Cause: the flow's clock tree synthesis drove the encoder's four
+registers through three sg13g2_buf_16 (the platform's buffer list), one of 15.9 fF input (slow
+Liberty) 223 um along the strip from the clk pin. Fix: CTS_BUF_LIST = sg13g2_buf_2 in flow/config.mk;
+the tree is three sg13g2_buf_2, ckb's load 25.9 fF, and the benches carry 35 fF. The flow bench's rows
+stayed met (setup slack 41.85 ns, hold slack 99.78 ns, no violation: `signoff sim signoff/pyrac.toml
+flow`, 2026-12-25).
+
+## Macro: the flow labels one strap of each supply
+
+Seen: layout/pyrac.py found no vss strap at x 676 um. Cause: the flow's GDS holds a pin shape
+(datatype 2) on every Metal4 strap but one label for each net (vss at x 36, vddd at x 196). Fix: the
+top script takes every Metal4 pin shape that reaches the strip's bottom edge over the core's vss
+lines; which net each strap is, LVS of the macro tells (it matched).
+
+## Agreement bench: the encoder's load on t was missing
+
+Seen while adding ckb's load: benches/agree.sp wires the converter "as benches/power.sp wires it" but
+did not include benches/encoder_load.inc, so its t1..t15 carried no encoder load, unlike the power and
+ramp benches. Cause: the include was left out when the agreement deck was written from the power
+deck. Fix: agree.sp includes encoder_load.inc (t and ckb), and agree.py copies it into each run
+folder. The load slows only the hold latches' edges, long after the decision.
