@@ -30,7 +30,7 @@ Cd3 d3 0 20f
 .save v(vin) v(clk) v(d0) v(d1) v(d2) v(d3) i(vdd) i(vddd)
 + v(xmac.t1) v(xmac.t2) v(xmac.t3) v(xmac.t4) v(xmac.t5) v(xmac.t6) v(xmac.t7) v(xmac.t8)
 + v(xmac.t9) v(xmac.t10) v(xmac.t11) v(xmac.t12) v(xmac.t13) v(xmac.t14) v(xmac.t15)
-+ v(xmac.ckb) v(xmac.xcore.ck)
++ v(xmac.ckb) v(xmac.xcore_ck)
 * Vbp is no part of the circuit: its corners put time points 10 ns and 2 ns before each rising clock
 * edge, as in the ramp bench, so that no long step runs into the edge.
 Vbp bp 0 pulse(0 1 {t0 - 10n} 8n 1n 10n {tper})
@@ -42,7 +42,7 @@ write macro.raw
 * ckb's rising edge (the encoder's register clock) and its lead over ck's falling edge (the end of
 * the comparators' evaluation), at the tenth clock, on the extraction (design review MR4)
 meas tran ckb_rise trig v(xmac.ckb) val={0.1*vddd} rise=10 targ v(xmac.ckb) val={0.9*vddd} rise=10
-meas tran ckb_lead trig v(xmac.ckb) val={vdd/2} rise=10 targ v(xmac.xcore.ck) val={vdd/2} fall=10
+meas tran ckb_lead trig v(xmac.ckb) val={vdd/2} rise=10 targ v(xmac.xcore_ck) val={vdd/2} fall=10
 let ckb_rise_ns = ckb_rise*1e9
 let ckb_lead_ns = ckb_lead*1e9
 print ckb_rise_ns ckb_lead_ns
