@@ -3,8 +3,9 @@
 * D3..D0 (PYRAC architecture, Measurement definitions, SNDR; Macro). fin = 31/64 MHz, amplitude
 * (refp - refn)/2 about (refp + refn)/2, phase pi/64 rad = 0.0490874 (pyrac.measure.SNDR_PHASE).
 * The post script also reads the hold latches' t1..t15 (the macro's inner nets, labelled in its top
-* cell) and counts the samples whose code differs from pyrac.encoder's code of that thermometer: the
-* routed netlist against the encoder's model.
+* cell) and counts the samples whose code differs from pyrac.encoder's code of that thermometer (the
+* routed netlist against the encoder's model); it measures ckb's rising edge and its lead over ck's
+* falling edge on the extraction (design review MR4) and the encoder's power from VDDD.
 * pyrac comes from signoff, extracted from build/gds/pyrac.gds; no cell is included here.
 .param vdd=1.2 vddd=1.2 refp=1.05 refn=0.55 rsrc=1000
 .param t0=5u tper=1u nsamp=64 fin={31/64/tper} phase=0.04908738521234052
@@ -31,6 +32,9 @@ Cd3 d3 0 20f
 + v(xmac.t1) v(xmac.t2) v(xmac.t3) v(xmac.t4) v(xmac.t5) v(xmac.t6) v(xmac.t7) v(xmac.t8)
 + v(xmac.t9) v(xmac.t10) v(xmac.t11) v(xmac.t12) v(xmac.t13) v(xmac.t14) v(xmac.t15)
 + v(xmac.ckb) v(xmac.xcore_ck)
+* KLU and reltol 1e-3 over the configuration's Sparse 1.3 and 1e-4 (design notes, the macro
+* sine's cost)
+.options klu reltol=1e-3
 * Vbp is no part of the circuit: its corners put time points 10 ns and 2 ns before each rising clock
 * edge, as in the ramp bench, so that no long step runs into the edge.
 Vbp bp 0 pulse(0 1 {t0 - 10n} 8n 1n 10n {tper})
@@ -39,16 +43,5 @@ Rbp bp 0 1k
 .control
 run
 write macro.raw
-* ckb's rising edge (the encoder's register clock) and its lead over ck's falling edge (the end of
-* the comparators' evaluation), at the tenth clock, on the extraction (design review MR4)
-meas tran ckb_rise trig v(xmac.ckb) val={0.1*vddd} rise=10 targ v(xmac.ckb) val={0.9*vddd} rise=10
-meas tran ckb_lead trig v(xmac.ckb) val={vdd/2} rise=10 targ v(xmac.xcore_ck) val={vdd/2} fall=10
-let ckb_rise_ns = ckb_rise*1e9
-let ckb_lead_ns = ckb_lead*1e9
-print ckb_rise_ns ckb_lead_ns
-* the encoder's power from VDDD over the 64 whole periods (not part of the power row)
-meas tran ienc avg i(vddd) from=5u to=69u
-let encoder_uw = -ienc*vddd*1e6
-print encoder_uw
 .endc
 .end

@@ -237,3 +237,56 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
        with clk running, held low and held high
      - encoder bench (whole run): 0 failures, 32768 patterns, 608 reset checks; by hand, a
        synchronous clear gave 112 failures and no reset 229
+   * - MR1
+     - the macro's configurations had no locked limits, and the plan moved the array's kick row
+     - high
+     - signoff/pyrac_array.toml unchanged; signoff/pyrac_top.toml includes the locked
+       pyrac_top.limits.toml (sndr_transistor at tt on the macro alone; corners with vddd); the core
+       and the clock buffer are listed drawn cells of it
+     - `signoff lock`: LOCK PASS (0 of 4 locked files missing or changed); @MR1RUN@
+   * - MR2
+     - the SoC's fill lands beside the input pairs, between inp and inn and on the tap stubs,
+       differently in each slice
+     - high
+     - layout/pyrac_slice.py draws Activ.nofill, GatPoly.nofill and NoMetFiller over the slice so
+       they tile; the core's script covers the clock buffer's column; Metal*.nofill left out, since
+       Magic read it as an obstruction and dropped the wiring capacitance (design notes, no fill);
+       the datasheet states the no-fill region and the core's own density
+     - DRC and LVS of the slice, array, clock buffer and core (whole run); the core's own density
+       (`make macro`, build/layout/pyrac_core_density.txt): Activ 4.69 %, GatPoly 2.26 %, Metal1
+       6.65 %, Metal5 59.61 %; the rows rerun on the cells with the no-fill layers (whole run)
+   * - MR3
+     - the Verilog black box, the model and the LEF could disagree on VIN; trip points fixed in
+       volts; no Liberty of the digital pins
+     - medium
+     - not built yet: the next issue's (one pin list, black box, model, Liberty); this one fixes the
+       pin names (VIN REFP REFN CLK RST_N D0..D3 VDD VDDD VSS) in layout/pyrac.py, cells/pyrac.sp and
+       the LEF
+     - signoff/pending, MR3; the LEF's pins are those names (lef check of pyrac_top, whole run)
+   * - MR4
+     - t and ckb loads outside every check: 250 to 300 um t wires with the encoder in a die of its own
+     - high
+     - the encoder as a strip over the array, each therm pin over its t (flow/pins.tcl); `make macro`
+       prints each t's and ckb's extracted load and fails when one exceeds the benches' (42 fF on t,
+       35 fF on ckb); the flow's clock tree limited to sg13g2_buf_2 (design notes, the macro's clock
+       tree); ckb's edge and lead measured on the macro's extraction
+     - `make macro`: t loads 3.7 to 15.8 fF, ckb 25.9 fF; @MR4RUN@
+   * - MR5
+     - the budget raised without counting the second flow run and the macro sine's cost
+     - medium
+     - the macro sine's cost measured before its `minutes` was set (design notes, the macro sine's
+       cost); pyrac_top runs beside the short configurations; 215 core-minutes is the cap
+     - @MR5RUN@
+   * - macro suspected 1
+     - the macro's flat extraction joins the encoder's power net to the core's vdd by label
+     - high
+     - the flow's power grid names its nets vddd and vss (flow/pdn.tcl); the top labels VDD on the
+       core and VDDD on the encoder's strap only
+     - LVS of the macro (whole run): VDD and VDDD separate nets, matched against cells/pyrac.sp;
+       the macro bench's encoder power from VDDD alone: @ENCUW@
+   * - macro suspected 2
+     - the routed netlist never simulated against the RTL
+     - high
+     - the macro bench counts the samples whose code at D3..D0 differs from pyrac.encoder's code of
+       the thermometer that the hold latches held (row macro_code_differences, at most 0)
+     - @SUSP2RUN@

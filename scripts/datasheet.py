@@ -527,8 +527,9 @@ def write(args):
       f"{max(t_loads):.1f} | fF | the fifteen t | extracted macro, `make macro`; benches carry 42 fF |")
     w(f"| load on ckb beyond the clock buffer: core wire, encoder's clock net | | {loads['load_ckb_ff']:.1f} | | fF"
       " | | extracted macro, `make macro`; benches carry 35 fF |")
-    w(f"| ckb rise, 10 to 90 % | | {macro['ckb_rise_ns']:.2f} | | ns | tt | extracted macro, macro bench |")
-    w(f"| ckb's rising edge ahead of ck's falling edge (50 %) | | {macro['ckb_lead_ns']:.2f} | | ns | tt | "
+    w(f"| ckb rise, 10 to 90 % of VDD, slowest of the 64 evaluations | | {macro['ckb_rise_ns']:.2f} | | ns | tt | "
+      "extracted macro, macro bench |")
+    w(f"| ckb's rising edge ahead of ck's falling edge (50 %), least of the 64 | | {macro['ckb_lead_ns']:.2f} | | ns | tt | "
       "extracted macro, macro bench |")
     w(f"| encoder power from VDDD, the same sine | | {macro['encoder_uw']:.2f} | | uW | tt | extracted macro, "
       "macro bench |")
