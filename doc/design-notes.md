@@ -520,3 +520,43 @@ did not include benches/encoder_load.inc, so its t1..t15 carried no encoder load
 ramp benches. Cause: the include was left out when the agreement deck was written from the power
 deck. Fix: agree.sp includes encoder_load.inc (t and ckb), and agree.py copies it into each run
 folder. The load slows only the hold latches' edges, long after the decision.
+
+## Macro: the sine through the extracted macro over its time-out
+
+Seen: the macro bench (benches/macro.sp: the 64-sample sine through the extracted macro, 1188
+transistors and 7061 capacitors, 628 of the transistors the encoder's) had not finished after its
+first `minutes` of 30 (1706 s of processor time; `signoff sim signoff/pyrac_top.toml macro --corner
+tt`, 2026-12-25 00:47 to 01:17 UTC), with the configuration's Sparse 1.3 and reltol 1e-4, nor with
+reltol 1e-3 beside it. The power bench's sine, the same core with the encoder as d_cosim, takes
+9 core-minutes.
+Cause: ngspice 45 used Sparse 1.3 as its linear solver; on a copy of the deck stopped at 9 us (the
+5 us before the first clock and four samples) Sparse had not finished after 579 s, where KLU took
+178 s (7652 time points, 2027 rejected; loading the devices took 154 of its 175 s). Each period's
+points lie where the comparators decide and the encoder's gates follow (about 250 of 600 in the
+10 ns to 20 ns after the rising edge) and where ckb and ck turn (about 130 in 102 to 105 ns).
+Tried, on that 9 us copy (one ngspice each, beside other runs) and then on the whole record:
+
+| options over gear, chgtol 1e-16 | 9 us copy, s | whole record, core-minutes | result |
+|---|---|---|---|
+| Sparse 1.3, reltol 1e-4 | over 579 | over 28.4 (time-out) | none |
+| KLU, reltol 1e-4 | 178 | 59.5 | the same 64 codes: SNDR 25.112 dB, 0 code differences, ckb rise 0.411 ns, lead 0.781 ns |
+| KLU, reltol 1e-3 | 83 | 28.3 | SNDR 25.112 dB, 0 code differences, ckb rise 0.420 ns, lead 0.780 ns |
+| KLU, reltol 1e-3, chgtol 1e-14 | 43 | (9.1 to the stop) | 'Timestep too small' at 49.0 us (node refp) |
+| KLU, reltol 1e-3, method=trap | 53 | (5.8 to the stop) | 'Timestep too small' at 23.0 us (node vin) |
+
+The whole records ran in build/ with the deck changed only in its options (2026-12-25, 01:34 to
+02:34 UTC, side by side); the 9 us copies' times are ngspice's own by `/usr/bin/time`. Encoder power
+from VDDD 1.911 uW at 1e-4 and 1.913 uW at 1e-3.
+Fix: KLU and reltol 1e-3 in the deck (`.options klu reltol=1e-3`), gear and chgtol 1e-16 kept from
+the configuration; `minutes` 60 over the measured 28.3 (design review MR5). The whole run's macro
+bench is the check.
+
+## Converter: the model's and the agreement's benches lost the clock buffer
+
+Seen: the first whole run with the clock buffer drawn (`make test`, 2026-12-25 02:29 UTC, commit
+7ae704c): signoff/pyrac.toml's spec check stopped with an error on sndr_model and sndr_agree, 'unknown
+subckt ... pyrac_clkbuf' in every run of the model's and the agreement's benches; pyrac_slice,
+pyrac_array and pyrac_top passed. Cause: the clock buffer left [spice] include for the drawn cells,
+and these two command benches name their cells (cell = [...]), which listed the slice and the array
+only, so signoff's netlist held no pyrac_clkbuf. Fix: both list pyrac_clkbuf; `signoff sim
+signoff/pyrac.toml model --corner tt` then gave sndr_model 24.46 to 24.63 dB on the two samples.
