@@ -9,17 +9,13 @@ into build/layout by layout/kit_cells.py through KLayout; this script places and
 plain shapes. The core (layout/pyrac_core.py) places this cell in its left column, its tie strip
 under the array's first vss bus, and joins vdd, vss, ck and ckb there.
 """
-import json
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pyrac_slice import L, ROOT, snap  # noqa: E402
+from pyrac_slice import L, ROOT, kit_cells, snap  # noqa: E402
 
 # ---- device sizes (cells/pyrac_clkbuf.sp): W, L in um, sg13_lv, one finger each ------------------
 N1_W, N1_L = 0.5, 0.13         # XM1n
@@ -61,17 +57,9 @@ LU_TIE_MAX = 20.0      # LU.b: every N+ region within 20 um of a substrate tie
 
 
 def read_kit_devices():
-    """Each PCell into build/layout/pyrac_clkbuf_devices.gds through KLayout, one at a time, with a
-    temporary folder of its own (the kit's PCell library writes fixed names there)."""
-    cells = {name: [pcell, params] for name, (pcell, params) in DEVICES.items()}
-    LIB_GDS.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="pyrac-kit-") as own_tmp:
-        env = dict(os.environ, TMPDIR=own_tmp,
-                   KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout/kit_cells.py"), str(LIB_GDS)],
-                       input=json.dumps(cells), text=True, check=True, env=env)
+    """Each PCell into build/layout/pyrac_clkbuf_devices.gds (pyrac_slice.kit_cells)."""
     out = {}
-    for cell in gdstk.read_gds(str(LIB_GDS)).cells:
+    for cell in kit_cells({name: [pcell, params] for name, (pcell, params) in DEVICES.items()}, LIB_GDS).cells:
         cell.remove(*cell.labels)          # the kit's text is no port here
         out[cell.name] = cell
         cell.name = "pyrac_clkbuf_" + cell.name

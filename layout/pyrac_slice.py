@@ -128,21 +128,25 @@ DEVICES = {
 TIE_STRIPS = {"ptap_bus": ("ptap1", W - 7.0), "ptap_top": ("ptap1", W - 7.0), "ntap_vdd": ("ntap1", W - 7.0)}
 
 
-def read_kit_devices():
-    """Each PCell into build/layout/pyrac_slice_devices.gds through KLayout, one at a time."""
-    cells = {name: [pcell, params] for name, (pcell, params) in DEVICES.items()}
-    for name, (pcell, w) in TIE_STRIPS.items():
-        cells[name] = [pcell, {"w": um(w), "l": "1u"}]
-    LIB_GDS.parent.mkdir(parents=True, exist_ok=True)
-    # The kit's PCell library writes each module it preprocesses to one fixed name in the temporary
-    # folder and removes it after loading, so two builds at once (the planted faults' copies) can load
-    # each other's half-written file or find it gone: each KLayout run gets a temporary folder of its own.
+def kit_cells(cells, lib_gds):
+    """The PCells {name: [pcell, params]} written into lib_gds by layout/kit_cells.py through
+    KLayout, one at a time, and read back. The kit's PCell library writes each module it preprocesses
+    to one fixed name in the temporary folder and removes it after loading, so two builds at once (the
+    planted faults' copies) can load each other's half-written file: each run gets a folder of its own."""
+    lib_gds.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="pyrac-kit-") as own_tmp:
         env = dict(os.environ, TMPDIR=own_tmp,
                    KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout/kit_cells.py"), str(LIB_GDS)],
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout/kit_cells.py"), str(lib_gds)],
                        input=json.dumps(cells), text=True, check=True, env=env)
-    lib = gdstk.read_gds(str(LIB_GDS))
+    return gdstk.read_gds(str(lib_gds))
+
+
+def read_kit_devices():
+    """Each PCell into build/layout/pyrac_slice_devices.gds, and the tail's middle diffusion opened."""
+    cells = {name: [pcell, params] for name, (pcell, params) in DEVICES.items()}
+    cells.update({name: [pcell, {"w": um(w), "l": "1u"}] for name, (pcell, w) in TIE_STRIPS.items()})
+    lib = kit_cells(cells, LIB_GDS)
     out = {}
     for cell in lib.cells:
         cell.remove(*cell.labels)          # the kit's text (sub!, well, device names) is no port here
