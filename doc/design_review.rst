@@ -4,8 +4,8 @@ PYRAC review table
 The project's own table of the faults found in the plan: PYRAC design review of the plan (DR1 to
 DR11 and its suspected cases), the plan's second review (two cases), the review of the layout and
 corner plan (L1 to L5), the review of the first cut (items 1 to 8 of the issue that closed the
-corners and drew the slice and the array), and the review of the model, encoder and budget plan (M1
-to M5). Each row gives the failing case, its severity, the fix or
+corners and drew the slice and the array), the review of the model, encoder and budget plan (M1
+to M5), and the review of the macro's plan (MR1 to MR5 and its two suspected cases). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it with its figure. "Whole run" is the run
 named in the README's results (`make test` of 2026-12-24, 15:26 to 15:59 UTC, commit 368feff); "crossings" is doc/crossings.md's run; "hand run" is a
 throwaway deck named in doc/design-notes.md. A row covered by a part not built yet is on
