@@ -7,7 +7,9 @@ corner plan (L1 to L5), the review of the first cut (items 1 to 8 of the issue t
 corners and drew the slice and the array), the review of the model, encoder and budget plan (M1
 to M5), and the review of the macro's plan (MR1 to MR5 and its two suspected cases). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it with its figure. "Whole run" is the run
-named in the README's results (`make test` of 2026-12-24, 15:26 to 15:59 UTC, commit 368feff); "crossings" is doc/crossings.md's run; "hand run" is a
+named in the README's results (`.ci/run` on a clean clone of commit a6d21d2, its `signoff run`s
+2026-12-25, 03:10 to 03:49 UTC); rows of earlier reviews name figures of the run they were first
+written from where the whole run did not rerun them; "crossings" is doc/crossings.md's run; "hand run" is a
 throwaway deck named in doc/design-notes.md. A row covered by a part not built yet is on
 signoff/pending as well.
 
@@ -243,7 +245,7 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - signoff/pyrac_array.toml unchanged; signoff/pyrac_top.toml includes the locked
        pyrac_top.limits.toml (sndr_transistor at tt on the macro alone; corners with vddd); the core
        and the clock buffer are listed drawn cells of it
-     - `signoff lock`: LOCK PASS (0 of 4 locked files missing or changed); @MR1RUN@
+     - `signoff lock`: LOCK PASS (0 of 4 locked files missing or changed); pyrac_top's lock check and pyrac_array's kick row (whole run): both PASS, kick 0.02184 LSB at slow
    * - MR2
      - the SoC's fill lands beside the input pairs, between inp and inn and on the tap stubs,
        differently in each slice
@@ -270,23 +272,23 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
        prints each t's and ckb's extracted load and fails when one exceeds the benches' (42 fF on t,
        35 fF on ckb); the flow's clock tree limited to sg13g2_buf_2 (design notes, the macro's clock
        tree); ckb's edge and lead measured on the macro's extraction
-     - `make macro`: t loads 3.7 to 15.8 fF, ckb 25.9 fF; @MR4RUN@
+     - `make macro`: t loads 3.7 to 15.8 fF, ckb 25.9 fF; macro bench (whole run): ckb rises in 0.42 ns and leads ck's fall by 0.78 ns, the least of 64 evaluations; the SDC's 2.0 ns input transition on therm is the hold latch's edge into the benches' 42 fF (a hand run, flow/constraint.sdc), over every extracted t; fixed for t and ckb
    * - MR5
      - the budget raised without counting the second flow run and the macro sine's cost
      - medium
      - the macro sine's cost measured before its `minutes` was set (design notes, the macro sine's
        cost); pyrac_top runs beside the short configurations; 215 core-minutes is the cap
-     - @MR5RUN@
+     - macro sine 28.3 core-minutes on one run before `minutes` was set (60); whole run: 214.4 core-minutes of `signoff run`, 216.6 for the whole `.ci/run`, against 215: over by about 1.5, still open (signoff/pending, budget)
    * - macro suspected 1
      - the macro's flat extraction joins the encoder's power net to the core's vdd by label
      - high
      - the flow's power grid names its nets vddd and vss (flow/pdn.tcl); the top labels VDD on the
        core and VDDD on the encoder's strap only
      - LVS of the macro (whole run): VDD and VDDD separate nets, matched against cells/pyrac.sp;
-       the macro bench's encoder power from VDDD alone: @ENCUW@
+       the macro bench's encoder power from VDDD alone: 1.91 uW at tt (whole run); fixed
    * - macro suspected 2
      - the routed netlist never simulated against the RTL
      - high
      - the macro bench counts the samples whose code at D3..D0 differs from pyrac.encoder's code of
        the thermometer that the hold latches held (row macro_code_differences, at most 0)
-     - @SUSP2RUN@
+     - macro bench (whole run): 0 of 64 samples differ; SNDR 25.11 dB at D3..D0, the same 64 codes as the power bench's d_cosim encoder; fixed

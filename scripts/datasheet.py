@@ -184,11 +184,14 @@ NO_CORNER = {
 }
 
 
-def spec_rows(limits_file):
-    """The rows of the limits file: {name: dict} (tomllib, Python 3.11)."""
+def spec_rows(*files):
+    """The [[spec]] rows of the locked limits file and of the configuration beside it (the project's
+    own rows, such as the macro's code differences): {name: dict} (tomllib, Python 3.11)."""
     import tomllib
-    data = tomllib.loads(Path(limits_file).read_text())
-    return {s["name"]: s for s in data.get("spec", [])}
+    rows = {}
+    for f in files:
+        rows.update({s["name"]: s for s in tomllib.loads(Path(f).read_text()).get("spec", [])})
+    return rows
 
 
 def characteristic(rows_by_config, specs, config, row):
@@ -362,7 +365,7 @@ def write(args):
     run = whole_run(folder)
     rows = {c: values(folder, c) for c in CONFIGS}
     reports = {c: report(folder, c) for c in CONFIGS}
-    specs = {c: spec_rows(Path(f"signoff/{c}.limits.toml")) for c in CONFIGS}
+    specs = {c: spec_rows(f"signoff/{c}.limits.toml", f"signoff/{c}.toml") for c in CONFIGS}
     name = f"the whole run of {run['start']} to {run['end'].split(' ', 1)[1]}, commit {run['commit']}"
 
     power = required(run_dir(folder, "pyrac", "power", "tt"),
@@ -599,8 +602,9 @@ def write(args):
     w("")
     w("## Verification cost")
     w("")
-    w(f"The whole run took {total_cpu:.0f} core-minutes (user and system time of each `signoff run`),")
-    w(f"against the budget's {BUDGET_CORE_MINUTES}; pytest is not counted. Verdicts: "
+    w(f"The whole run's `signoff run`s took {total_cpu:.1f} core-minutes (user and system time of each),")
+    w(f"against the budget's {BUDGET_CORE_MINUTES} for the whole `make test`; the builds before them (the")
+    w("layout, the encoder's flow, the macro's extraction) and pytest are not counted here. Verdicts: "
       + ", ".join(f"{c} {verdicts[c]}" for c in CONFIGS) + ".")
     w("")
     w("| configuration | core-minutes | elapsed minutes |")
@@ -617,8 +621,14 @@ def write(args):
     for part, minutes in parts.items():
         w(f"| {part} | {minutes:.1f} |")
     rest = total_cpu - sum(parts.values())
-    w(f"| the rest: netlists, extraction, LVS, DRC and signoff's own work, by difference | {rest:.1f} |")
-    w("")
+    if rest >= 0:
+        w(f"| the rest: netlists, extraction, LVS, DRC and signoff's own work, by difference | {rest:.1f} |")
+        w("")
+    else:
+        w("")
+        w(f"The spans add up to {-rest:.1f} minutes more than the processor time: more jobs ran at once than the")
+        w("machine has cores, so a span holds waiting as well as work.")
+        w("")
     Path(args.out).write_text("\n".join(lines))
 
 

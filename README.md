@@ -79,52 +79,68 @@ cover the core (Activ, GatPoly and the metals), so the SoC's fill stays out of i
 
 ## Results
 
-"Whole run" is the run of `make test` of 2026-12-24, 15:26 to 15:59 UTC, at commit 368feff, on 8
-cores: pytest, then `signoff run` of signoff/pyrac_slice.toml (SIGNOFF PASS), signoff/pyrac_array.toml (SIGNOFF PASS) and
-signoff/pyrac.toml (SIGNOFF PASS). "Extracted" means the drawn slice and array as signoff extracts
-them (Magic, capacitance only) with the clock buffer's schematic, which is not drawn; "model" is
-pyrac.model fed by block runs of the extracted slice at the same corner and sample. Corners tt
-(1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 70 C, bcs passives),
-slow_hot (ss, 1.08 V, 70 C, wcs passives); two fixed-seed mismatch instances for the ramp, model and
+"Whole run" is `.ci/run` on a clean clone of commit a6d21d2 beside the specification's folder, with
+an empty HOME, on 8 cores: pytest (112 passed), `make macro`'s builds, then `signoff run` of
+signoff/pyrac_slice.toml, signoff/pyrac_array.toml and signoff/pyrac.toml, with
+signoff/pyrac_top.toml beside them, from 2026-12-25 03:10 to 03:49 UTC: all four SIGNOFF PASS.
+"Extracted" means the drawn cells as signoff extracts them (Magic, capacitance only): the slice,
+the array and the clock buffer under the core's schematic, or for the macro's rows the whole macro
+flat, the encoder as its routed standard cells on VDDD; "model" is pyrac.model fed by block runs of
+the extracted slice at the same corner and sample. Corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, wcs passives), fast (ff, 1.32 V, 70 C, bcs passives), slow_hot (ss, 1.08 V, 70 C, wcs
+passives), VDDD equal to VDD in each; two fixed-seed mismatch instances for the ramp, model and
 agreement rows, forty for the offset.
 
 | row | limit | worst | where | judged on |
 |---|---|---|---|---|
-| power (ladder, comparators, hold latches, clock buffer) | at most 12 uW | 10.56 uW | tt | extracted |
-| comparator offset sigma, 40 instances, tap 15 | at most 3.5 mV | 2.055 mV | tt, sigma of 40 samples | extracted |
+| power (ladder, comparators, hold latches, clock buffer) | at most 12 uW | 10.61 uW | tt | extracted |
+| comparator offset sigma, 40 instances, tap 15 | at most 3.5 mV | 2.058 mV | tt, sigma of 40 samples | extracted |
 | DNL | at most 0.5 LSB | 0.2364 LSB | slow sample 2 (of 8) | extracted |
 | INL | at most 0.5 LSB | 0.2407 LSB | slow_hot sample 2 (of 8) | extracted |
-| decision, 1 mV beyond the trip point, all taps | at most 50 ns | 36.31 ns | slow_hot (of 4) | extracted |
-| kickback at the next evaluation (ramp) | at most 0.1 LSB | 0.01713 LSB | slow sample 1 (of 8) | extracted |
-| kickback, the array's short clocked bench (pyrac_array.toml) | at most 0.1 LSB | 0.02185 LSB | slow (of 4) | extracted |
+| decision, 1 mV beyond the trip point, all taps | at most 50 ns | 36.24 ns | slow_hot (of 4) | extracted |
+| kickback at the next evaluation (ramp) | at most 0.1 LSB | 0.01714 LSB | slow sample 1 (of 8) | extracted |
+| kickback, the array's short clocked bench (pyrac_array.toml) | at most 0.1 LSB | 0.02184 LSB | slow (of 4) | extracted |
 | missing codes over the ramp, through the encoder | at most 0 | 0 | every ramp (8) | extracted |
-| SNDR of the transistor converter through the encoder, 64-sample sine | at least 23.5 dB | 25.11 dB | tt | extracted |
-| SNDR, model, 5th percentile of 200 | at least 23.5 dB | 24.07 dB | fast sample 2 (of 8) | model (block runs on the extracted slice) |
-| model and transistors agree on SNDR | at most 1 dB | 0.215 dB | tt sample 1 (of 2) | model and extracted |
+| SNDR of the transistor converter through the encoder, 64-sample sine | at least 23.5 dB | 25.11 dB | tt | extracted (encoder in d_cosim) |
+| SNDR of the drawn macro, 64-sample sine, codes at D3..D0 (pyrac_top.toml) | at least 23.5 dB | 25.11 dB | tt | extracted macro |
+| macro: samples whose code differs from the encoder model's code of the held t | at most 0 | 0 of 64 | tt | extracted macro |
+| SNDR, model, 5th percentile of 200 | at least 23.5 dB | 24.05 dB | fast sample 2 (of 8) | model (block runs on the extracted slice) |
+| model and transistors agree on SNDR | at most 1 dB | 0 dB | both samples at tt | model and extracted |
 | encoder against the model, every pattern, and the reset test: failures | at most 0 | 0 | no corner: a logic simulation | RTL (Icarus) |
 | encoder patterns compared | at least 32768 | 32768 | no corner: a logic simulation | RTL (Icarus) |
-| encoder setup slack, worst of slow and fast | at least 0 ns | 42.98 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
-| encoder hold slack, worst of slow and fast | at least 0 ns | 99.77 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
-| encoder routing, antenna and DRC violations | at most 0 | 0 | the routed die | routed (stock OpenROAD flow) |
+| encoder setup slack, worst of slow and fast | at least 0 ns | 41.85 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
+| encoder hold slack, worst of slow and fast | at least 0 ns | 99.78 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
+| encoder routing, antenna and DRC violations | at most 0 | 0 | the routed strip | routed (stock OpenROAD flow) |
+| DRC and LVS of the six drawn cells, the macro's LEF | clean | clean | pyrac, core, array, slice, clock buffer, encoder | layout |
 | noise (stretch), .noise estimate | at most 1 mV | 0.1248 mV | fast (of 4) | extracted |
-| leakage (stretch) | at most 50 nA | 55.01 nA (missed) | fast | extracted |
+| leakage (stretch) | at most 50 nA | 54.97 nA (missed) | fast | extracted |
 
 Beside the rows, from the same run: power shares at tt: ladder 3.68 uW (REFP's term 7.90 uW,
 REFN's -4.23 uW: REFN sinks the ladder current, and the row nets the two, as the macro's pin
-power), slices 6.28 uW, clock buffer 0.60 uW; reference current 7.58 uA; VIN's capacitance
-30.7 pF with the clock low and 32.6 pF with it high (tt). The 64-sample sine's SNDR 25.1 dB
-against 26.1 dB for an ideal 4-bit quantizer of the same record; in every ramp no non-monotone
-step and no code differing from the encoder model's. The encoder is 87 cells (994 um2) in a
-160 um die; the flow's DRC also flags 15 of the kit's chip-level density markers on that die alone,
-which the violations row does not count (signoff/pending, flow-density). The whole run took 168
-core-minutes against the budget of 200 (PYRAC architecture, Simulation budget); the datasheet's
-Verification cost section gives each part's share.
+power), slices 6.29 uW, clock buffer 0.64 uW; reference current 7.58 uA; the encoder's power from
+VDDD 1.91 uW (outside the row). VIN's capacitance 30.7 pF with the clock low and 32.6 pF with it
+high (tt). The 64-sample sine's SNDR 25.1 dB against 26.1 dB for an ideal 4-bit quantizer of the
+same record, the same 64 codes at the macro's D3..D0 as through d_cosim; in every ramp no
+non-monotone step and no code differing from the encoder model's. The macro: 696 um x 116.18 um
+(80861 um2), build/lef/pyrac.lef (Magic's abstract, checked by signoff's lef check); the encoder
+87 cells (978 um2) in its 696 um x 11.34 um strip; each t's load from the macro's extraction 3.7 to
+15.8 fF and ckb's 25.9 fF, against the benches' 42 fF and 35 fF (`make macro`); on the macro's
+extraction at tt ckb rises in 0.42 ns (10 to 90 %) and leads ck's falling edge by 0.78 ns (the
+least of the 64 evaluations). The flow's DRC also flags 15 of the kit's chip-level density markers on
+the strip alone, which the violations row does not count (signoff/pending, flow-density).
 
-Outside CI: offset sigma at tap 15 of 200 instances 1.94 mV, 95 % interval 1.77 to 2.16 mV, mean
-+0.53 mV (`make offset200`, doc/offset-200.md, commit 1dffdc8); crossings (`make crossings`,
-doc/crossings.md, commit 86971c9): decision at most 32.9 ns (ff, 1.08 V, 70 C), kick at most
-0.022 LSB, noise at most 0.126 mV; leakage 55.0 nA at ff, 1.32 V, 70 C, wcs passives. What is not
-met or not built is on signoff/pending.
+Cost: the four `signoff run`s took 214.4 core-minutes (pyrac 168.1, pyrac_slice 9.9, pyrac_array
+6.4, pyrac_top 29.9, of which the macro's sine 30.2 by its run folder's span), and the whole
+`.ci/run` 216.6 (`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and
+the four runs), against the 215 core-minutes of the whole `make test` (PYRAC architecture, Simulation
+budget; Macro): over by about 1.5, on signoff/pending (budget). The datasheet's Verification cost
+section gives each part's share.
+
+Outside CI: offset sigma at tap 15 of 200 instances 1.95 mV, 95 % interval 1.77 to 2.16 mV, mean
++0.55 mV (`make offset200`, doc/offset-200.md, commit befc4df with the clock buffer drawn);
+crossings (`make crossings`, doc/crossings.md, commit 86971c9, before the clock buffer was drawn):
+decision at most 32.9 ns (ff, 1.08 V, 70 C), kick at most 0.022 LSB, noise at most 0.126 mV; leakage
+55.0 nA at ff, 1.32 V, 70 C, wcs passives. What is not met or not built is on signoff/pending.
 
 ## Commands
 

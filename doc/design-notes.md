@@ -560,3 +560,19 @@ pyrac_array and pyrac_top passed. Cause: the clock buffer left [spice] include f
 and these two command benches name their cells (cell = [...]), which listed the slice and the array
 only, so signoff's netlist held no pyrac_clkbuf. Fix: both list pyrac_clkbuf; `signoff sim
 signoff/pyrac.toml model --corner tt` then gave sndr_model 24.46 to 24.63 dB on the two samples.
+
+## Rows that moved with the clock buffer drawn
+
+Seen: between the whole run before the macro (`make test`, 2026-12-24 15:26 to 15:59 UTC, commit
+368feff) and the whole run of the README (`.ci/run`, 2026-12-25, commit a6d21d2), with the clock
+buffer drawn and extracted, ckb's bench load raised to 35 fF and the agreement bench given the
+encoder's load: power 10.56 to 10.61 uW (the clock buffer's share 0.60 to 0.64 uW), offset sigma
+2.055 to 2.058 mV, decision at slow_hot 36.31 to 36.24 ns, the ramp's kick 0.01713 to 0.01714 LSB,
+the array's kick 0.02185 to 0.02184 LSB, the model's 5th percentile 24.07 to 24.05 dB, the model
+against the transistors 0.215 to 0 dB, leakage 55.01 to 54.97 nA; DNL, INL, missing codes and the
+transistor SNDR the same. Each run repeats to the printed digit on the same netlist and seeds, so
+every move is the change's. Cause: the clock buffer's share rose by about what 35 fF switched once a
+period costs (C VDD^2 f = 0.05 uW at 1.2 V and 1 MHz); the other moves are of the drawn buffer's
+edges against the schematic's, and for the agreement of the encoder's load now on its t and ckb
+(above, the agreement bench's missing load). The causes of the small moves were not traced further.
+Fix: none needed; every row keeps its margin.
