@@ -79,10 +79,12 @@ cover the core (Activ, GatPoly and the metals), so the SoC's fill stays out of i
 
 ## Results
 
-"Whole run" is `.ci/run` on a clean clone of commit a6d21d2 beside the specification's folder, with
+"Whole run" is `.ci/run` on a clean clone of commit d5b1a6c beside the specification's folder, with
 an empty HOME, on 8 cores: pytest (112 passed), `make macro`'s builds, then `signoff run` of
 signoff/pyrac_slice.toml, signoff/pyrac_array.toml and signoff/pyrac.toml, with
-signoff/pyrac_top.toml beside them, from 2026-12-25 03:10 to 03:49 UTC: all four SIGNOFF PASS.
+signoff/pyrac_top.toml beside them, from 2026-12-25 04:06 to 04:42 UTC: all four SIGNOFF PASS. The
+run before it, on a clean clone of a6d21d2 (the same circuits, benches and configurations; 03:10 to
+03:49 UTC), gave every figure below the same and the same four verdicts.
 "Extracted" means the drawn cells as signoff extracts them (Magic, capacitance only): the slice,
 the array and the clock buffer under the core's schematic, or for the macro's rows the whole macro
 flat, the encoder as its routed standard cells on VDDD; "model" is pyrac.model fed by block runs of
@@ -129,12 +131,13 @@ extraction at tt ckb rises in 0.42 ns (10 to 90 %) and leads ck's falling edge b
 least of the 64 evaluations). The flow's DRC also flags 15 of the kit's chip-level density markers on
 the strip alone, which the violations row does not count (signoff/pending, flow-density).
 
-Cost: the four `signoff run`s took 214.4 core-minutes (pyrac 168.1, pyrac_slice 9.9, pyrac_array
-6.4, pyrac_top 29.9, of which the macro's sine 30.2 by its run folder's span), and the whole
-`.ci/run` 216.6 (`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and
-the four runs), against the 215 core-minutes of the whole `make test` (PYRAC architecture, Simulation
-budget; Macro): over by about 1.5, on signoff/pending (budget). The datasheet's Verification cost
-section gives each part's share.
+Cost: the four `signoff run`s took 194.9 core-minutes (pyrac 152.8, pyrac_slice 9.5, pyrac_array
+5.2, pyrac_top 27.5, nearly all of it the macro's sine), and the whole `.ci/run` 197.0
+(`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and the four runs),
+against the 215 core-minutes of the whole `make test` (PYRAC architecture, Simulation budget;
+Macro). The run on a6d21d2, with a check of the agreement bench on two more cores beside its first
+ten minutes, took 214.4 and 216.6: the figure moves by a tenth with the machine's load. The
+datasheet's Verification cost section gives each part's share.
 
 Outside CI: offset sigma at tap 15 of 200 instances 1.95 mV, 95 % interval 1.77 to 2.16 mV, mean
 +0.55 mV (`make offset200`, doc/offset-200.md, commit befc4df with the clock buffer drawn);

@@ -564,7 +564,8 @@ signoff/pyrac.toml model --corner tt` then gave sndr_model 24.46 to 24.63 dB on 
 ## Rows that moved with the clock buffer drawn
 
 Seen: between the whole run before the macro (`make test`, 2026-12-24 15:26 to 15:59 UTC, commit
-368feff) and the whole run of the README (`.ci/run`, 2026-12-25, commit a6d21d2), with the clock
+368feff) and the whole runs of the README (`.ci/run`, 2026-12-25, commits a6d21d2 and d5b1a6c, the
+same figures), with the clock
 buffer drawn and extracted, ckb's bench load raised to 35 fF and the agreement bench given the
 encoder's load: power 10.56 to 10.61 uW (the clock buffer's share 0.60 to 0.64 uW), offset sigma
 2.055 to 2.058 mV, decision at slow_hot 36.31 to 36.24 ns, the ramp's kick 0.01713 to 0.01714 LSB,
