@@ -13,23 +13,19 @@ import os
 
 import numpy as np
 
-from pyrac import benchio, measure
+from pyrac import benchio, measure, tables
 
 T0, TPER, EVAL = 5e-6, 1e-6, 100e-9
 
 
 def crossing(time, wave, level, rising, start, stop):
-    """The first instant in [start, stop) at which wave crosses level in the given sense, linearly
-    interpolated between time points; raises when there is none."""
-    inside = (time >= start) & (time < stop)
-    t, v = time[inside], wave[inside]
-    above = v > level
-    hits = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
-    if not hits.size:
+    """pyrac.tables.crossing's first crossing after start, which must come before stop (the end of
+    this period's window), so that a missing edge is never read from the next period."""
+    at = tables.crossing(time, wave, level, rising, after=start)
+    if at >= stop:
         raise SystemExit(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V "
                          f"between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
-    k = hits[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return at
 
 
 def edges(plot, vdd):
