@@ -6,12 +6,13 @@
 #   make flow        the encoder through the stock OpenROAD flow, into build/flow
 #   make encoder     the flow, then the encoder's SPICE netlist and GDS for the top (build/cells, build/gds)
 #   make macro       the whole macro drawn, its LEF and its t and ckb loads, into build/
+#   make blackbox    rtl/pyrac.v, the macro's Verilog black box, from its pin list (cells/pyrac.pins)
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow encoder datasheet macro
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow encoder datasheet macro blackbox
 all: converter
 
 venv: $(VENV)/.done
@@ -21,6 +22,10 @@ $(VENV)/.done:
 	touch $@
 
 include rtl/rtl.mk
+
+# the macro's Verilog black box (rtl/pyrac.v, committed) from its pin list; pytest fails when the two differ
+blackbox:
+	$(PYTHON_SYS) rtl/pyrac_blackbox.py
 
 # the drawn slice: the kit's PCells read by KLayout ($PYTHON_EXE), placed and wired by gdstk; the same
 # script writes the array's end dummy (build/layout/pyrac_slice_dummy.gds)

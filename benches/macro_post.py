@@ -3,9 +3,9 @@ pins D3..D0 and its SNDR, and the samples whose code differs from the encoder mo
 thermometer that the hold latches held (the routed encoder against pyrac.encoder). Sample n is taken
 at the rising edge t0 + n tper; t and the code are read in the middle of the precharge that follows.
 
-Beside them, on the extraction (design review MR4): ckb's rising edge, 10 % to 90 % of VDD (ckb is
-the clock buffer's first inverter, on VDD), at the end of each of the 64 evaluations, and its lead
-over ck's falling edge (ck crossing VDD/2 falling minus ckb crossing VDD/2 rising), the slowest edge
+Beside them, on the extraction (design review MR4): ckb's rising edge, 10 % to 90 % of VDDA (ckb is
+the clock buffer's first inverter, on VDDA), at the end of each of the 64 evaluations, and its lead
+over ck's falling edge (ck crossing VDDA/2 falling minus ckb crossing VDDA/2 rising), the slowest edge
 and the least lead of the 64; and the encoder's mean power from VDDD over the 64 periods.
 """
 

@@ -2,14 +2,19 @@
 
 cells/pyrac_core.sp drawn: the clock buffer (layout/pyrac_clkbuf.py) in a column X_ARRAY wide at the
 array's slice-1 (refn) end, and the array (layout/pyrac_array.py) with its origin at (X_ARRAY, 0); the
-core is as high as the array. In the column: ck rises on Metal2 to the array's ck bus and joins it
-on Metal3 at its left end; ckb rises on Metal2 to the core's top edge at X_CKB, toward the encoder's
-clock pin; vin, vdd, the four vss buses (Metal3) and refn (Metal2) run on to the core's left edge,
-and the buffer's supplies come from them (its tie strip under the first vss bus, a Metal2 strap up
-from its N-well tie to the vdd bus). Two Metal4 lines 1.6 um wide rise from the top vss bus over the
-end dummies to the top edge, where the encoder's vss straps land. The column carries the kit's
-no-fill layers as the slices do, so the whole core is one no-fill region (design review MR2). Every
-port is labelled on metal in this top cell. Also prints the core's own density of the filled
+core is as high as the array and shares the macro's origin. In the column: ck rises on Metal2 to the
+array's ck bus and joins it on Metal3 at its left end; ckb rises on Metal2 to the core's top edge at
+X_CKB, toward the encoder's clock pin; vin, vdd, the four vss buses (Metal3) and refn (Metal2) run on
+to the core's left edge, and the buffer's supplies come from them (its tie strip under the first vss
+bus, a Metal2 strap up from its N-well tie to the vdd bus). Two Metal4 lines 1.6 um wide rise from the
+top vss bus over the end dummies to the top edge, where the encoder's vss straps land.
+
+The macro's side pins and supply straps come from its pin list (cells/pyrac.pins). vin, refn, clk and
+refp reach their pins on Metal3 at the left and right edges; vdd and vss rise to TopMetal1 straps as
+high as the core over the clock column and the end dummies, which hold no other TopMetal1, each
+joined down to its Metal3 buses (and the vss lines on Metal4) by via stacks. The column carries the
+kit's no-fill layers as the slices do, so the whole core is one no-fill region (design review MR2).
+Every port is labelled on metal in this top cell. Also prints the core's own density of the filled
 layers inside that region, for the datasheet.
 """
 import sys
@@ -20,6 +25,9 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pyrac_slice import L, ROOT, nofill_shapes, snap  # noqa: E402
 import pyrac_clkbuf as cb  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from pyrac import pins as pinlist  # noqa: E402
 
 ARRAY_GDS = ROOT / "build/gds/pyrac_array.gds"
 OUT_GDS = ROOT / "build/gds/pyrac_core.gds"
@@ -37,9 +45,47 @@ Y_CLKBUF = BUS["vss0"][0]      # the buffer's substrate tie strip (its y 0..1) u
 X_CKB = cb.X_CKB               # ckb's Metal2 line, centred at x 8.0
 X_VSS_M4 = (36.0, 676.0)       # vss on Metal4 to the top edge, over the two end dummies
 VSS_M4_W = 1.6
+PIN_WIDTH = {"analog": 1.0, "signal": 0.2}   # a pin across its edge
+PIN_LENGTH = 1.0               # every signal pin of the macro, from its edge (layout/pyrac.py)
+PIN_STUB = 2.0                 # a side pin's Metal3 from the edge, and its Via2 onto Metal2
+PIN_CUT = PIN_LENGTH + 0.3     # no cut, and no other Metal3, nearer the edge than this
+STRAP_WIDTH = 8.0              # the supplies' TopMetal1 straps
+STRAP_BUSES = {"vdd": ("vdd",), "vss": ("vss0", "vss1", "vss1b")}   # the buses under each strap's stacks
+# via stacks: (cut, its side, pitch, enclosure by the metal below, by the metal above)
+CUTS = {"via2": (0.19, 0.41, 0.05, 0.05), "via3": (0.19, 0.41, 0.05, 0.05),
+        "via4": (0.19, 0.41, 0.05, 0.05), "topvia1": (0.42, 0.84, 0.10, 0.42)}
 # the layers whose fill the no-fill layers keep out, and whose own density the datasheet gives
 DENSITY = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
            "Metal4": (50, 0), "Metal5": (67, 0)}
+
+
+def cut_grid(layer, x0, y0, x1, y1, inset=None):
+    """[(layer, x0, y0, x1, y1)] of a grid of cuts over the box, each enclosed by inset (default:
+    the metal below's)."""
+    size, pitch, below, _ = CUTS[layer]
+    inset = below if inset is None else inset
+    for lo, hi in ((x0, x1), (y0, y1)):
+        assert hi - lo >= size + 2 * inset - 1e-9, f"{layer}: no room for a cut over {lo:g} .. {hi:g}"
+    nx = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
+    ny = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+    xs = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    ys = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    return [(layer, xs + i * pitch - size / 2, ys + j * pitch - size / 2, xs + i * pitch + size / 2,
+             ys + j * pitch + size / 2) for i in range(nx) for j in range(ny)]
+
+
+def stack(x0, x1, y0, y1, lo):
+    """[(layer, x0, y0, x1, y1)] of a via stack from the Metal3 or Metal4 box (x0..x1, y0..y1) up
+    to a TopMetal1 strap over it: each metal between drawn as the box; TopVia1 kept as far inside
+    the box's sides as TopMetal1's enclosure asks."""
+    levels = ["m3", "m4", "m5"][["m3", "m4"].index(lo):]
+    shapes = []
+    for lower, upper in zip(levels, levels[1:]):
+        shapes.append((upper, x0, y0, x1, y1))
+        shapes += cut_grid(f"via{lower[1]}", x0 + 0.1, y0, x1 - 0.1, y1)
+    _, _, below, above = CUTS["topvia1"]
+    shapes += cut_grid("topvia1", x0 + above - below, y0, x1 - above + below, y1)
+    return shapes
 
 
 def main():
@@ -72,15 +118,17 @@ def main():
     def label(text, layer, x, y):
         top.add(gdstk.Label(text, (snap(x), snap(y)), layer=L[layer][0], texttype=25))
 
+
     top.add(gdstk.Reference(clkbuf, (0, Y_CLKBUF)))
     top.add(gdstk.Reference(array, (X_ARRAY, 0)))
     yc = lambda lo_hi: (lo_hi[0] + lo_hi[1]) / 2  # noqa: E731
     y_g = Y_CLKBUF + cb.Y_G
 
     # the buses on through the column to the left edge; refn likewise
+    # (vin's stops short of the edge, where its pin's own Metal3 takes over)
     for name, (y0, y1) in BUS.items():
         if name != "ck":
-            box("m3", 0, y0, X_ARRAY, y1)
+            box("m3", PIN_CUT if name == "vin" else 0, y0, X_ARRAY, y1)
     box("m2", 0, REF_Y[0], X_ARRAY, REF_Y[1])
     # the buffer's vss: via stacks from its tie strip (under the first vss bus) up to the bus
     for x in (3.5, 7.0, 11.0):
@@ -109,6 +157,48 @@ def main():
     for poly in nofill_shapes(column, 0, X_ARRAY, height):
         top.add(poly)
 
+    # side pins and supply straps, from the macro's pin list
+    macro_pins = pinlist.read()
+    side = [p for p in macro_pins if p.edge in ("left", "right")]
+    straps = [p for p in macro_pins if p.edge == "strap" and p.name in ("VDDA", "VSS")]
+    pin_ports = {}
+    for pin in side:
+        net = pin.name.lower()
+        x_edge, inward = (0.0, 1) if pin.edge == "left" else (width, -1)
+        half = PIN_WIDTH[pin.use] / 2
+        y0, y1 = pin.offset - half, pin.offset + half
+        x_in = x_edge + inward * PIN_STUB
+        box("m3", min(x_edge, x_in), y0, max(x_edge, x_in), y1)
+        if net == "vin":
+            # the pin overlaps the vin bus's end: Metal3 throughout
+            assert y0 < BUS["vin"][1] and BUS["vin"][0] < y1, "VIN's pin misses the vin bus"
+        elif net in ("refn", "refp"):
+            # Via2 down onto the reference strap (Metal2) under the pin
+            assert REF_Y[0] <= y0 and y1 <= REF_Y[1], f"{pin.name}'s pin is not over its strap"
+            for shape in cut_grid("via2", min(x_edge + inward * PIN_CUT, x_in), y0, max(x_edge + inward * PIN_CUT, x_in), y1):
+                box(*shape)
+        elif net == "clk":
+            # Via2 at the stub's end, Metal2 down to the clock buffer's clk line
+            assert pin.edge == "left"
+            via(x_in, pin.offset, "m2", "m3")
+            box("m2", x_in - 0.15, y_g - 0.15, x_in + 0.15, pin.offset + 0.2)
+        else:
+            sys.exit(f"pyrac_core: no side pin {pin.name} in the core")
+        pin_ports[net] = (x_edge + inward * 0.3, pin.offset, f"{pin.edge} edge, Metal3, y {y0:.2f} .. {y1:.2f}")
+    for pin in straps:
+        net = pin.name.lower().replace("vdda", "vdd")
+        x0, x1 = pin.offset - STRAP_WIDTH / 2, pin.offset + STRAP_WIDTH / 2
+        box("tm1", x0, 0, x1, height)
+        for bus in STRAP_BUSES[net]:
+            for shape in stack(x0, x1, *BUS[bus], "m3"):
+                box(*shape)
+        for x in X_VSS_M4:
+            if net == "vss" and x0 < x < x1:
+                for shape in stack(x - VSS_M4_W / 2, x + VSS_M4_W / 2, BUS["vss2"][1] + 0.5, height - 0.2, "m4"):
+                    box(*shape)
+        pin_ports.setdefault(net, (pin.offset, height / 2, []))
+        pin_ports[net][2].append(f"TopMetal1 strap x {x0:.2f} .. {x1:.2f}, full height")
+
     # ports, on metal in this top cell
     ports = []
 
@@ -116,12 +206,15 @@ def main():
         label(name, layer, x, y)
         ports.append((name, layer, where))
 
-    for name, key in (("vin", "vin"), ("vss", "vss0"), ("vdd", "vdd")):
-        port(name, "m3", 0.3, yc(BUS[key]), f"left edge x 0, Metal3, y {BUS[key][0]:.2f} .. {BUS[key][1]:.2f}")
-    port("refn", "m2", 0.3, yc(REF_Y), f"left edge x 0, Metal2, y {REF_Y[0]:.2f} .. {REF_Y[1]:.2f}")
-    port("clk", "m2", 0.3, y_g, f"left edge x 0, Metal2, y {y_g - 0.15:.2f} .. {y_g + 0.15:.2f}")
-    port("refp", "m2", width - 0.3, yc(REF_Y),
-         f"right edge x {width:g}, Metal2, y {REF_Y[0]:.2f} .. {REF_Y[1]:.2f}")
+    for net in ("vin", "refn", "clk", "refp"):
+        x, y, where = pin_ports[net]
+        port(net, "m3", x, y, where)
+    for net in ("vdd", "vss"):
+        x, y, where = pin_ports[net]
+        for pin in straps:
+            if pin.name.lower().replace("vdda", "vdd") == net:
+                label(net, "tm1", pin.offset, y)
+        ports.append((net, "tm1", "; ".join(where)))
     port("ckb", "m2", X_CKB, height - 0.3,
          f"top edge y {height:g}, Metal2, x {X_CKB - 0.15:.2f} .. {X_CKB + 0.15:.2f} (from y {y_g - 0.2:.2f})")
     for x in X_VSS_M4:
