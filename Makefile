@@ -61,7 +61,8 @@ encoder: flow
 
 # The whole macro drawn into build/ (PYRAC architecture, Macro): the slice, array, clock buffer and
 # core (`layout`), the encoder through the flow and its SPICE (`encoder`), then the macro's GDS
-# (layout/pyrac.py), its LEF by Magic's abstract writer (layout/pyrac_lef.tcl), signoff's extraction of
+# (layout/pyrac.py), its LEF by Magic's abstract writer (layout/pyrac_lef.tcl), read by the stock flow's
+# OpenROAD with no warning (layout/pyrac_lef_read.tcl), signoff's extraction of
 # the macro and of the cells that drive t and ckb, and the loads that t1..t15 and ckb carry on the
 # extraction against the benches' (scripts/macro_loads.py, design review MR4, into
 # build/macro_loads.txt for the datasheet), failing if one exceeds.
@@ -73,6 +74,9 @@ macro: venv layout encoder
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pyrac_lef.tcl > build/lef/magic.log 2>&1 \
 	  || { tail -20 build/lef/magic.log; exit 1; }
 	test -s build/lef/pyrac.lef || { tail -20 build/lef/magic.log; echo "macro: Magic wrote no LEF"; exit 1; }
+	openroad -no_init -no_splash layout/pyrac_lef_read.tcl > build/lef/openroad.log 2>&1 || { cat build/lef/openroad.log; exit 1; }
+	grep -q "build/lef/pyrac.lef, created 1 library cells" build/lef/openroad.log || { cat build/lef/openroad.log; exit 1; }
+	! grep -E "WARNING|ERROR" build/lef/openroad.log
 	$(SIGNOFF) extract signoff/pyrac_top.toml pyrac pyrac_array pyrac_clkbuf
 	$(PY) scripts/macro_loads.py > build/macro_loads.txt; status=$$?; cat build/macro_loads.txt; exit $$status
 

@@ -25,7 +25,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pyrac_core import PIN_LENGTH, PIN_WIDTH, STRAP_WIDTH, stack  # noqa: E402
+from pyrac_core import CORE_NET, PIN_LENGTH, PIN_WIDTH, STRAP_WIDTH, stack  # noqa: E402
 from pyrac_slice import L  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,9 +163,9 @@ def main():
         layer = METAL[pin.layer]
         if pin.edge == "strap":
             x0, x1 = pin.offset - STRAP_WIDTH / 2, pin.offset + STRAP_WIDTH / 2
-            core_strap = [p for p in core_ports.get(pin.name.lower().replace("vdda", "vdd"), [])
+            core_strap = [p for p in core_ports.get(CORE_NET.get(pin.name), [])
                           if p[2] == layer and abs(p[0] - pin.offset) < 1e-3]
-            if pin.name != "VDDD" and not core_strap:
+            if pin.name in CORE_NET and not core_strap:
                 sys.exit(f"pyrac: the core has no {pin.name} strap at x = {pin.offset:g}")
             if pin.name in ENC_SUPPLIES:
                 # the encoder's Metal4 strap under it, from the core's top edge (the vss joins) or

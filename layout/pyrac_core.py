@@ -50,6 +50,7 @@ PIN_LENGTH = 1.0               # every signal pin of the macro, from its edge (l
 PIN_STUB = 2.0                 # a side pin's Metal3 from the edge, and its Via2 onto Metal2
 PIN_CUT = PIN_LENGTH + 0.3     # no cut, and no other Metal3, nearer the edge than this
 STRAP_WIDTH = 8.0              # the supplies' TopMetal1 straps
+CORE_NET = {"VDDA": "vdd", "VSS": "vss"}     # the macro's supplies strapped over the core
 STRAP_BUSES = {"vdd": ("vdd",), "vss": ("vss0", "vss1", "vss1b")}   # the buses under each strap's stacks
 # via stacks: (cut, its side, pitch, enclosure by the metal below, by the metal above)
 CUTS = {"via2": (0.19, 0.41, 0.05, 0.05), "via3": (0.19, 0.41, 0.05, 0.05),
@@ -160,7 +161,7 @@ def main():
     # side pins and supply straps, from the macro's pin list
     macro_pins = pinlist.read()
     side = [p for p in macro_pins if p.edge in ("left", "right")]
-    straps = [p for p in macro_pins if p.edge == "strap" and p.name in ("VDDA", "VSS")]
+    straps = [p for p in macro_pins if p.edge == "strap" and p.name in CORE_NET]
     pin_ports = {}
     for pin in side:
         net = pin.name.lower()
@@ -175,7 +176,8 @@ def main():
         elif net in ("refn", "refp"):
             # Via2 down onto the reference strap (Metal2) under the pin
             assert REF_Y[0] <= y0 and y1 <= REF_Y[1], f"{pin.name}'s pin is not over its strap"
-            for shape in cut_grid("via2", min(x_edge + inward * PIN_CUT, x_in), y0, max(x_edge + inward * PIN_CUT, x_in), y1):
+            x_cut = x_edge + inward * PIN_CUT
+            for shape in cut_grid("via2", min(x_cut, x_in), y0, max(x_cut, x_in), y1):
                 box(*shape)
         elif net == "clk":
             # Via2 at the stub's end, Metal2 down to the clock buffer's clk line
@@ -186,7 +188,7 @@ def main():
             sys.exit(f"pyrac_core: no side pin {pin.name} in the core")
         pin_ports[net] = (x_edge + inward * 0.3, pin.offset, f"{pin.edge} edge, Metal3, y {y0:.2f} .. {y1:.2f}")
     for pin in straps:
-        net = pin.name.lower().replace("vdda", "vdd")
+        net = CORE_NET[pin.name]
         x0, x1 = pin.offset - STRAP_WIDTH / 2, pin.offset + STRAP_WIDTH / 2
         box("tm1", x0, 0, x1, height)
         for bus in STRAP_BUSES[net]:
@@ -212,7 +214,7 @@ def main():
     for net in ("vdd", "vss"):
         x, y, where = pin_ports[net]
         for pin in straps:
-            if pin.name.lower().replace("vdda", "vdd") == net:
+            if CORE_NET[pin.name] == net:
                 label(net, "tm1", pin.offset, y)
         ports.append((net, "tm1", "; ".join(where)))
     port("ckb", "m2", X_CKB, height - 0.3,
