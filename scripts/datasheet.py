@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pyrac import measure, printed  # noqa: E402
+from pyrac import measure, pins, printed  # noqa: E402
 
 CONFIGS = ("pyrac", "pyrac_slice", "pyrac_array", "pyrac_top")
 CORNERS = ("tt", "slow", "fast", "slow_hot")
@@ -32,6 +32,31 @@ CORNER_WORDS = {
 EXTRACTED = "extracted"
 BUDGET_CORE_MINUTES = 215      # PYRAC architecture, Simulation budget, with the drawn macro
 SPECTRUM_FLOOR_DB = -100
+PIN_FUNCTION = {
+    "VIN": "input, REFN to REFP full scale (0.55 to 1.05 V)",
+    "REFP": "upper reference, 1.05 V; sources the ladder current",
+    "REFN": "lower reference, 0.55 V; sinks the ladder current",
+    "CLK": "conversion clock, 1 MHz, high for the 100 ns evaluation",
+    "RST_N": "clears the encoder's output register to 0, low active, asynchronous",
+    "D0": "output code, least significant bit",
+    "D1": "output code",
+    "D2": "output code",
+    "D3": "output code, most significant bit",
+    "VDDA": "the core: comparators, hold latches, clock buffer; 1.08 to 1.32 V",
+    "VDDD": "the encoder; VDDA's range, the same regulator's output in the MCU",
+    "VSS": "one ground for the core and the encoder (both tap the substrate)",
+}
+# TopMetal2 over a capacitor's top plate (TopMetal1 over the whole plate): the kit's Magic extraction
+# rules, maximum corner, TopMetal2 over TopMetal1; the cmim's area capacitance and its bcs factor
+# (the kit's cornerCAP.lib); the platform's TopMetal2 stripe; the plate's side (layout/pyrac_slice.py).
+TM2_AREA_AF_UM2 = 14.261
+TM2_FRINGE_AF_UM = 46.744
+CMIM_FF_UM2, CMIM_BCS = 1.5, 0.9
+TM2_STRIPE_UM = 2.2
+PLATE_UM = 36.5
+VDD_MAX, LSB_MV, KICK_LSB = 1.32, 31.25, 0.1
+STDCELL_LIBS = {"the kit": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+                "the stock flow's platform": "$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"}
 
 
 class DatasheetError(RuntimeError):
@@ -131,6 +156,57 @@ def lef_outline(path):
     return float(m.group(1)), float(m.group(2))
 
 
+def lef_obstruction(path, layer):
+    """[(x0, y0, x1, y1)] of the LEF's OBS rectangles on one layer."""
+    rects, inside, on_layer = [], False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["OBS"]:
+            inside = True
+        elif inside and words[:1] == ["END"]:
+            break
+        elif inside and words[:1] == ["LAYER"]:
+            on_layer = words[1] == layer
+        elif inside and on_layer and words[:1] == ["RECT"]:
+            rects.append(tuple(float(v) for v in words[1:5]))
+    return rects
+
+
+def tm2_coupling():
+    """A TopMetal2 stripe across Ctap's plate: its coupling in fF, and the step it puts on the tap at
+    the fast corner (bcs cmim, highest supply) in mV."""
+    c_ff = (TM2_STRIPE_UM * PLATE_UM * TM2_AREA_AF_UM2 + 2 * PLATE_UM * TM2_FRINGE_AF_UM) / 1000
+    ctap_ff = PLATE_UM ** 2 * CMIM_FF_UM2 * CMIM_BCS
+    return c_ff, ctap_ff, 1000 * VDD_MAX * c_ff / (ctap_ff + c_ff)
+
+
+def gds_cells(path):
+    """(the kit's standard cells, the macro's own cells) by name in the macro's GDS; any other name
+    stops the script."""
+    import gdstk
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (`make macro` writes it)")
+    names = [c.name for c in gdstk.read_gds(str(path)).cells]
+    other = [n for n in names if not n.startswith(("pyrac", "sg13g2_"))]
+    if other:
+        raise DatasheetError(f"{path}: cells neither the kit's nor the macro's own: {', '.join(other)}")
+    return sorted(n for n in names if n.startswith("sg13g2_")), sorted(n for n in names if n.startswith("pyrac"))
+
+
+def lib_revision(path):
+    """The revision and date lines of a Liberty file, as the kit writes them."""
+    import os
+    text = Path(os.path.expandvars(path))
+    if not text.is_file():
+        raise DatasheetError(f"{path}: missing")
+    head = text.read_text(errors="replace")[:4000]
+    rev = re.search(r'revision\s*:\s*"\$Revision:\s*([^$]+?)\s*\$"', head)
+    date = re.search(r'date\s*:\s*"\$Date:\s*([^$]+?)\s*\$"', head)
+    if not rev or not date:
+        raise DatasheetError(f"{path}: no revision or date")
+    return rev.group(1), date.group(1)
+
+
 def run_dir(folder, config, bench, where):
     path = folder / config / "spec" / bench / where
     if not path.is_dir():
@@ -157,7 +233,7 @@ CHARACTERISTICS = [
     ("SNDR, model against transistors", "pyrac", "sndr_agree", "model and extracted",
      "same record and instance"),
     ("Input-referred noise (.noise estimate)", "pyrac", "noise", EXTRACTED, "slice, stretch row"),
-    ("Leakage from VDD, clock stopped", "pyrac", "leakage", EXTRACTED, "array, stretch row"),
+    ("Leakage from VDDA, clock stopped", "pyrac", "leakage", EXTRACTED, "array, stretch row"),
     ("Encoder failures, every thermometer pattern and the reset test", "pyrac", "encoder", "RTL",
      "Icarus"),
     ("Encoder patterns compared", "pyrac", "encoder_patterns", "RTL", "Icarus"),
@@ -379,6 +455,7 @@ def write(args):
     loads = built_figures(built / "macro_loads.txt", [f"load_t{k}_ff" for k in range(1, 16)] + ["load_ckb_ff"])
     density = built_figures(built / "layout/pyrac_core_density.txt", [f"density_{n}_pct" for n in DENSITY_LAYERS])
     lef_size = lef_outline(built / "lef/pyrac.lef")
+    pin_rows = pins.read()
     agree_run = run_dir(folder, "pyrac", "agree", "tt_sample_1")
     transistor_codes = codes_line(agree_run, "codes")
     model_codes = codes_line(agree_run, "model codes")
@@ -421,7 +498,7 @@ def write(args):
     w("VIN dip as much as the taps when the comparators start. Each comparator sets an SR hold latch, a")
     w("clock buffer of plain inverters drives them, and a synthesised encoder with three-input bubble")
     w("correction registers the 4-bit code. The macro is drawn whole: the core (the array with the clock")
-    w("buffer at its slice-1 end) on VDD, and the encoder placed and routed by the stock flow as a strip")
+    w("buffer at its slice-1 end) on VDDA, and the encoder placed and routed by the stock flow as a strip")
     w("over the array on its own supply VDDD, each thermometer wire running straight up into its pin.")
     w("")
     w("```")
@@ -435,29 +512,76 @@ def write(args):
     w("")
     w("## Pins")
     w("")
-    w("| pin | direction | domain | function |")
-    w("|---|---|---|---|")
-    w("| VIN | analog input | REFN to REFP | input, 0.55 to 1.05 V full scale |")
-    w("| REFP | analog input | reference | upper reference, 1.05 V; sources the ladder current |")
-    w("| REFN | analog input | reference | lower reference, 0.55 V; sinks the ladder current |")
-    w("| CLK | digital input | VDD | conversion clock, 1 MHz, high for the 100 ns evaluation |")
-    w("| RST_N | digital input | VDDD | clears the encoder's output register to 0, low active, asynchronous |")
-    w("| D[3:0] | digital output | VDDD | output code, D[0] the least significant bit (pins D0 to D3) |")
-    w("| VDD | supply | | the core: comparators, hold latches, clock buffer; 1.08 to 1.32 V |")
-    w("| VDDD | supply | | the encoder; VDD's range, the same regulator's output in the MCU |")
-    w("| VSS | ground | | one ground for the core and the encoder (both tap the substrate) |")
+    w("Every pin comes from one list, cells/pyrac.pins, which the layout's pin shapes and labels, the")
+    w("LEF, the encoder's top pins and the Verilog black box take. The offset is the pin's centre from")
+    w("the macro's origin (its lower left corner) along its edge, or a strap's centre line.")
     w("")
-    w(f"Pins on metal at the outline ({lef_size[0]:g} um x {lef_size[1]:g} um, origin at the lower left;")
-    w("build/lef/pyrac.lef, Magic's abstract of the drawn GDS, `make macro`): VIN, CLK, REFN, VDD")
-    w("(Metal3 or Metal2) and VSS at the left edge, REFP at the right edge, RST_N, D0 to D3 and VDDD")
-    w("(Metal2, Metal4) at the top edge.")
+    w("| pin | direction | use | domain | layer | edge | offset, um | function |")
+    w("|---|---|---|---|---|---|---|---|")
+    for pin in pin_rows:
+        w(f"| {pin.name} | {pin.direction} | {pin.use} | {pin.domain} | {pin.layer} | {pin.edge} | "
+          f"{pin.offset:.2f} | {PIN_FUNCTION[pin.name]} |")
+    w("")
+    w(f"The outline is {lef_size[0]:g} um x {lef_size[1]:g} um (build/lef/pyrac.lef, `make macro`). Each")
+    w("signal pin is 1.0 um long from its edge, on the layer whose preferred direction leaves that edge")
+    w("(Metal3 at the sides, Metal2 at the top), 1.0 um wide for the analog pins and 0.2 um for the")
+    w("digital ones, and no obstruction lies over it. Each supply is a TopMetal1 strap 8 um wide and the")
+    w("macro's whole height.")
+    w("")
+    w("## Integration")
+    w("")
+    w("The views are built by `make macro`: build/gds/pyrac.gds, and build/lef/pyrac.lef, Magic's")
+    w("abstract of it (pins as their shapes, every other metal that the macro uses as obstruction, no")
+    w("obsolete statement). rtl/pyrac.v is the black box, generated from the pin list by")
+    w("rtl/pyrac_blackbox.py, with the supplies as ports only under `USE_POWER_PINS`.")
+    w("")
+    w("Placement. Place the macro unrotated and unmirrored (R0) with its origin on a 3.36 um grid. Every")
+    w("signal pin's centre is on that grid from the origin, and 3.36 um is a multiple of the stock")
+    w("0.42 um Metal2 and Metal3 pitch and of the encoder's 0.48 um, so the pins fall on the SoC's")
+    w("tracks. The outline is no multiple of 3.36 um, so a mirrored macro's pins would fall off them.")
+    w("")
+    w("Supplies. VDDA, VDDD and VSS reach TopMetal1 as straps in the bands that hold no other TopMetal1:")
+    w("VDDA over the clock buffer's column, VDDD and VSS over the left dummy slice. Via stacks join them")
+    w("down to the core's Metal3 buses and vss lines and to the encoder's Metal4 straps. An SoC's")
+    w("TopMetal2 stripes land on them through TopVia2 (a macro grid connecting TopMetal2 to TopMetal1).")
+    w("VDDA is the analog supply: it must not be joined to the digital VDD by a global connection rule,")
+    w("while VDDD may be (it is the same regulator's output as the MCU's core supply).")
+    w("")
+    c_ff, ctap_ff, dv_mv = tm2_coupling()
+    keepout = lef_obstruction(built / "lef/pyrac.lef", "TopMetal2")
+    if len(keepout) != 1:
+        raise DatasheetError("build/lef/pyrac.lef: not one TopMetal2 obstruction")
+    (kx0, ky0, kx1, ky1), = keepout
+    verdict = "fails" if dv_mv / LSB_MV > KICK_LSB else "passes"
+    w(f"What may cross. A TopMetal2 line over a capacitor couples into its top plate, which is the tap")
+    w(f"(Ctap) or VIN (Cvin). A {TM2_STRIPE_UM:g} um stripe (the platform's) across Ctap's {PLATE_UM:g} um")
+    w(f"plate couples {c_ff:.2f} fF (the kit's TopMetal2 to TopMetal1 area and fringe capacitance, maximum")
+    w(f"corner), and a {VDD_MAX:g} V step on it moves the tap by {dv_mv:.2f} mV ({dv_mv / LSB_MV:.3f} LSB) with")
+    w(f"Ctap at its bcs value of {ctap_ff / 1000:.2f} pF. That {verdict} the 0.1 LSB of the kickback row,")
+    w(f"so the LEF obstructs TopMetal2 over x {kx0:g} to {kx1:g} um, y {ky0:g} to {ky1:g} um (the")
+    w("fifteen slices' capacitors with 2 um beyond). TopMetal2 may cross the macro over the clock column,")
+    w("the left dummy, the right dummy and the encoder's strip. Metal1 to TopMetal1 are obstructed over")
+    w("the extent that the macro uses on each (TopMetal1: the capacitors).")
+    w("")
+    kit_cells, own_cells = gds_cells(built / "gds/pyrac.gds")
+    w(f"GDS cell names. build/gds/pyrac.gds holds {len(own_cells)} cells of the macro's own, each named")
+    w(f"pyrac or pyrac_* (the flow's via cells renamed pyrac_VIA_*), and {len(kit_cells)} of the kit's")
+    w("standard cells under their own names, so a merge matches only the kit's cells. The standard")
+    w("cells come from the kit's sg13g2_stdcell.gds (the stock flow's platform holds the same file);")
+    w("the typical Liberty's revision in each:")
+    w("")
+    w("| Liberty, typical | revision | date |")
+    w("|---|---|---|")
+    for where, path in STDCELL_LIBS.items():
+        rev, date = lib_revision(path)
+        w(f"| {where} | {rev} | {date} |")
     w("")
     w("## Operating conditions")
     w("")
     w("| parameter | min | typ | max | unit |")
     w("|---|---|---|---|---|")
-    w("| supply VDD | 1.08 | 1.2 | 1.32 | V |")
-    w("| supply VDDD (every corner sets it equal to VDD) | 1.08 | 1.2 | 1.32 | V |")
+    w("| supply VDDA | 1.08 | 1.2 | 1.32 | V |")
+    w("| supply VDDD (every corner sets it equal to VDDA) | 1.08 | 1.2 | 1.32 | V |")
     w("| temperature | 0 | 27 | 70 | C |")
     w("| REFP | | 1.05 | | V |")
     w("| REFN | | 0.55 | | V |")
@@ -530,7 +654,7 @@ def write(args):
       f"{max(t_loads):.1f} | fF | the fifteen t | extracted macro, `make macro`; benches carry 42 fF |")
     w(f"| load on ckb beyond the clock buffer: core wire, encoder's clock net | | {loads['load_ckb_ff']:.1f} | | fF"
       " | | extracted macro, `make macro`; benches carry 35 fF |")
-    w(f"| ckb rise, 10 to 90 % of VDD, slowest of the 64 evaluations | | {macro['ckb_rise_ns']:.2f} | | ns | tt | "
+    w(f"| ckb rise, 10 to 90 % of VDDA, slowest of the 64 evaluations | | {macro['ckb_rise_ns']:.2f} | | ns | tt | "
       "extracted macro, macro bench |")
     w(f"| ckb's rising edge ahead of ck's falling edge (50 %), least of the 64 | | {macro['ckb_lead_ns']:.2f} | | ns | tt | "
       "extracted macro, macro bench |")

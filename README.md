@@ -8,10 +8,13 @@ of plain inverters drives them; a SystemVerilog encoder with three-input bubble 
 thermometer into a registered 4-bit code, cleared by an asynchronous reset. The clock is high for
 100 ns (evaluate) and low for 900 ns (precharge) of each 1 us period; the code is valid after the
 clock buffer's ckb rises, at the end of the evaluation. The macro is drawn whole, 696 um x 116.18 um:
-the core (the array with the clock buffer at its slice-1 end) on VDD, and the encoder placed and
+the core (the array with the clock buffer at its slice-1 end) on VDDA, and the encoder placed and
 routed by the stock OpenROAD flow as a strip over the array on its own supply VDDD, each thermometer
-wire running straight up into its pin; build/lef/pyrac.lef is its abstract for the MCU's placer.
-doc/datasheet.md gives pins, timing and every figure with its curves.
+wire running straight up into its pin. Its supplies VDDA, VDDD and VSS are TopMetal1 straps the
+macro's whole height, where an SoC's power grid lands; its signal pins sit on a 3.36 um grid. One pin
+list (cells/pyrac.pins) gives the layout's pins, the LEF (build/lef/pyrac.lef) and the Verilog black
+box (rtl/pyrac.v). doc/datasheet.md gives pins, timing, the integration rules and every figure with
+its curves.
 
 ## Block diagram
 
@@ -27,22 +30,31 @@ slices -> t[15:1] (hold latches) -> encoder: majority-of-3 bubble fix, one-hot, 
 The macro's floorplan and pins (not to scale; layout in doc/layout_macro.png):
 
 ```
-                  RST_N  D0 D1 D2 D3                      VDDD                 top edge
-      +-------------|----|--|--|--|-------------------------|--------------------+
-      | encoder: 87 standard cells on VDDD and VSS, a strip 696 um x 11.34 um     |  y 104.84 to 116.18
-      +--^ckb-------^t1------^t2---------- ... --------------------------^t15-----+
-      | clock  | dummy | slice 1 | slice 2 | ... | slice 15 | dummy with Rtop     |  y 0 to 102.84
-      | buffer |         core on VDD and VSS: ladder, comparators, hold latches    |
-VIN --+ CLK, REFN, VDD, VSS (left edge)                                   REFP ---+  (right edge)
+          VDDA   VDDD VSS     RST_N D0 D1 D2 D3 (Metal2, top edge)
+       +---|------|----|---------|----|--|--|--|----------------------------------+
+       |   |      |    |  encoder: standard cells on VDDD and VSS, 696 x 11.34 um |  y 104.84 to 116.18
+       +---|------|----|---^t1-------^t2--------- ... -------^t15-----------------+
+       | clock |  dummy     | slice 1 | slice 2 | ... | slice 15 | dummy, Rtop    |  y 0 to 102.84
+       | buffer|            |  core on VDDA and VSS: ladder, comparators, latches |
+REFN --+                                                                          +-- REFP
+VIN  --+ (Metal3, left edge)                                   (Metal3, right edge)|
+CLK  --+---------------------------------------------------------------------------+
+       VDDA's TopMetal1 strap over the clock column, VDDD's and VSS's over the left dummy,
+       each the whole height
 ```
 
-| pin | domain | function |
-|---|---|---|
-| VIN, REFP, REFN | analog | input, upper reference (1.05 V), lower reference (0.55 V) |
-| CLK | VDD | conversion clock, 1 MHz, high for the 100 ns evaluation |
-| RST_N | VDDD | clears the output register to 0, low active, asynchronous |
-| D0 to D3 | VDDD | the registered code, D0 the least significant bit |
-| VDD, VDDD, VSS | supplies | the core; the encoder (VDD's range, the same regulator in the MCU); one ground |
+| pin | domain | layer, edge | function |
+|---|---|---|---|
+| VIN, REFP, REFN | VDDA, analog | Metal3; left, right, left | input, upper reference (1.05 V), lower reference (0.55 V) |
+| CLK | VDDA | Metal3, left | conversion clock, 1 MHz, high for the 100 ns evaluation |
+| RST_N | VDDD | Metal2, top | clears the output register to 0, low active, asynchronous |
+| D0 to D3 | VDDD | Metal2, top | the registered code, D0 the least significant bit |
+| VDDA, VDDD, VSS | supplies | TopMetal1 straps | the core; the encoder (VDDA's range, the same regulator in the MCU); one ground |
+
+Each pin's offset is in cells/pyrac.pins and the datasheet. Place the macro unrotated with its
+origin on a 3.36 um grid. TopMetal2 is obstructed over the capacitors, because a stripe there
+couples more than 0.1 LSB into a tap (datasheet, Integration); VDDA must stay apart from the
+digital VDD in the SoC's global connections.
 
 | block | file |
 |---|---|
@@ -51,7 +63,9 @@ VIN --+ CLK, REFN, VDD, VSS (left edge)                                   REFP -
 | slice (segment, stub, Ctap, Cvin, comparator, hold latch) | cells/pyrac_slice.sp, drawn by layout/pyrac_slice.py |
 | clock buffer | cells/pyrac_clkbuf.sp, drawn by layout/pyrac_clkbuf.py |
 | array (15 slices, Rtop, end dummies) and core (array and clock buffer) | cells/pyrac_array.sp, drawn by layout/pyrac_array.py; cells/pyrac_core.sp, drawn by layout/pyrac_core.py |
-| the macro (core and routed encoder, joined; pins at the outline) and its LEF | cells/pyrac.sp, drawn by layout/pyrac.py; layout/pyrac_lef.tcl (Magic's LEF writer); scripts/macro_loads.py (t and ckb loads from the macro's extraction) |
+| the macro's pin list, read by the layout, the LEF script, the flow's pin and grid scripts and the black box's generator | cells/pyrac.pins; pyrac/pins.py (Python), flow/pinlist.tcl (Tcl) |
+| the macro (core and routed encoder, joined; pins and supply straps) and its LEF | cells/pyrac.sp, drawn by layout/pyrac.py; layout/pyrac_lef.tcl (Magic's LEF writer); scripts/macro_loads.py (t and ckb loads from the macro's extraction) |
+| the macro's Verilog black box | rtl/pyrac.v, generated by rtl/pyrac_blackbox.py from the pin list (`make blackbox`) |
 | encoder, and its one-vector wrapper for ngspice's d_cosim | rtl/pyrac_encoder.sv, rtl/pyrac_encoder_cosim.sv |
 | encoder through the stock OpenROAD flow, a strip 696 um x 11.34 um over the core, and its final netlist as SPICE of the kit's cells | flow/ (config.mk, constraint.sdc, pins.tcl, pdn.tcl, run.sh, encoder_spice.py) |
 | converter model and its block runs of the slice | pyrac/model.py, pyrac/blockruns.py |
@@ -74,23 +88,25 @@ slice, slices 1 to 15, and a dummy slice holding Rtop.
 
 The macro as drawn, 696 um x 116.18 um (80861 um2): the core (the clock buffer's column, 16 um wide,
 beside the array's slice-1 end) and 2 um above it the encoder's routed strip; t1..t15 and ckb run
-straight up into their pins, and vss joins on Metal4 at x 36 and 676 um. The kit's no-fill layers
+straight up into their pins, and vss joins on Metal4 at x 36 and 676 um. The supplies' TopMetal1
+straps run the whole height at x 8 (VDDA), 24 (VDDD) and 36 um (VSS). The kit's no-fill layers
 cover the core (Activ, GatPoly and the metals), so the SoC's fill stays out of it.
 
 ## Results
 
-"Whole run" is `.ci/run` on a clean clone of commit d5b1a6c beside the specification's folder, with
-an empty HOME, on 8 cores: pytest (112 passed), `make macro`'s builds, then `signoff run` of
+"Whole run" is `.ci/run` on a clean clone of commit 7865fa6 beside the specification's folder, with
+an empty HOME, on 8 cores: pytest (132 passed), `make macro`'s builds, then `signoff run` of
 signoff/pyrac_slice.toml, signoff/pyrac_array.toml and signoff/pyrac.toml, with
-signoff/pyrac_top.toml beside them, from 2026-12-25 04:06 to 04:42 UTC: all four SIGNOFF PASS. The
-run before it, on a clean clone of a6d21d2 (the same circuits, benches and configurations; 03:10 to
-03:49 UTC), gave every figure below the same and the same four verdicts.
+signoff/pyrac_top.toml beside them, from 2026-12-25 08:43 to 09:18 UTC: all four SIGNOFF PASS.
+Against the run before the views (commit d5b1a6c) only the encoder's setup slack moved (41.85 to
+42.02 ns, its top pins moved onto the grid), and the macro's ckb load and encoder power a little;
+every other figure below is the same.
 "Extracted" means the drawn cells as signoff extracts them (Magic, capacitance only): the slice,
 the array and the clock buffer under the core's schematic, or for the macro's rows the whole macro
 flat, the encoder as its routed standard cells on VDDD; "model" is pyrac.model fed by block runs of
 the extracted slice at the same corner and sample. Corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
 0 C, wcs passives), fast (ff, 1.32 V, 70 C, bcs passives), slow_hot (ss, 1.08 V, 70 C, wcs
-passives), VDDD equal to VDD in each; two fixed-seed mismatch instances for the ramp, model and
+passives), VDDD equal to VDDA in each; two fixed-seed mismatch instances for the ramp, model and
 agreement rows, forty for the offset.
 
 | row | limit | worst | where | judged on |
@@ -110,37 +126,39 @@ agreement rows, forty for the offset.
 | model and transistors agree on SNDR | at most 1 dB | 0 dB | both samples at tt | model and extracted |
 | encoder against the model, every pattern, and the reset test: failures | at most 0 | 0 | no corner: a logic simulation | RTL (Icarus) |
 | encoder patterns compared | at least 32768 | 32768 | no corner: a logic simulation | RTL (Icarus) |
-| encoder setup slack, worst of slow and fast | at least 0 ns | 41.85 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
+| encoder setup slack, worst of slow and fast | at least 0 ns | 42.02 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
 | encoder hold slack, worst of slow and fast | at least 0 ns | 99.78 ns | the kit's slow and fast libraries | routed (stock OpenROAD flow) |
 | encoder routing, antenna and DRC violations | at most 0 | 0 | the routed strip | routed (stock OpenROAD flow) |
-| DRC and LVS of the six drawn cells, the macro's LEF | clean | clean | pyrac, core, array, slice, clock buffer, encoder | layout |
+| DRC and LVS of the six drawn cells, the macro's LEF (its supply straps and pins) | clean | clean | pyrac, core, array, slice, clock buffer, encoder | layout |
 | noise (stretch), .noise estimate | at most 1 mV | 0.1248 mV | fast (of 4) | extracted |
 | leakage (stretch) | at most 50 nA | 54.97 nA (missed) | fast | extracted |
 
 Beside the rows, from the same run: power shares at tt: ladder 3.68 uW (REFP's term 7.90 uW,
 REFN's -4.23 uW: REFN sinks the ladder current, and the row nets the two, as the macro's pin
 power), slices 6.29 uW, clock buffer 0.64 uW; reference current 7.58 uA; the encoder's power from
-VDDD 1.91 uW (outside the row). VIN's capacitance 30.7 pF with the clock low and 32.6 pF with it
+VDDD 1.87 uW (outside the row). VIN's capacitance 30.7 pF with the clock low and 32.6 pF with it
 high (tt). The 64-sample sine's SNDR 25.1 dB against 26.1 dB for an ideal 4-bit quantizer of the
 same record, the same 64 codes at the macro's D3..D0 as through d_cosim; in every ramp no
 non-monotone step and no code differing from the encoder model's. The macro: 696 um x 116.18 um
-(80861 um2), build/lef/pyrac.lef (Magic's abstract, checked by signoff's lef check); the encoder
-87 cells (978 um2) in its 696 um x 11.34 um strip; each t's load from the macro's extraction 3.7 to
-15.8 fF and ckb's 25.9 fF, against the benches' 42 fF and 35 fF (`make macro`); on the macro's
-extraction at tt ckb rises in 0.42 ns (10 to 90 %) and leads ck's falling edge by 0.78 ns (the
-least of the 64 evaluations). The flow's DRC also flags 15 of the kit's chip-level density markers on
-the strip alone, which the violations row does not count (signoff/pending, flow-density).
+(80861 um2), build/lef/pyrac.lef (Magic's abstract, checked by signoff's lef check and read by the
+stock flow's OpenROAD with no warning in `make macro`); the encoder 87 cells (978 um2) in its
+696 um x 11.34 um strip; each t's load from the macro's extraction 3.7 to 11.7 fF and ckb's 27.6 fF,
+against the benches' 42 fF and 35 fF (`make macro`); on the macro's extraction at tt ckb rises in
+0.43 ns (10 to 90 %) and leads ck's falling edge by 0.78 ns (the least of the 64 evaluations). The
+flow's DRC also flags 15 of the kit's chip-level density markers on the strip alone, which the
+violations row does not count (signoff/pending, flow-density).
 
-Cost: the four `signoff run`s took 194.9 core-minutes (pyrac 152.8, pyrac_slice 9.5, pyrac_array
-5.2, pyrac_top 27.5, nearly all of it the macro's sine), and the whole `.ci/run` 197.0
-(`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and the four runs),
-against the 215 core-minutes of the whole `make test` (PYRAC architecture, Simulation budget;
-Macro). The run on a6d21d2, with a check of the agreement bench on two more cores beside its first
-ten minutes, took 214.4 and 216.6: the figure moves by a tenth with the machine's load. The
-datasheet's Verification cost section gives each part's share.
+Cost: the four `signoff run`s took 183.3 core-minutes (pyrac 144.2, pyrac_slice 8.5, pyrac_array
+4.4, pyrac_top 26.2, nearly all of it the macro's sine), and the whole `.ci/run` 185.0
+(`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and the four runs;
+36.3 minutes elapsed), against the 215 core-minutes of the whole `make test` (PYRAC architecture,
+Simulation budget; Macro). The runs before the views took 194.9 and 197.0 (d5b1a6c) and, with other
+work on two more cores beside it, 214.4 and 216.6 (a6d21d2): the figure moves with the machine's
+load. The datasheet's Verification cost section gives each part's share.
 
 Outside CI: offset sigma at tap 15 of 200 instances 1.95 mV, 95 % interval 1.77 to 2.16 mV, mean
-+0.55 mV (`make offset200`, doc/offset-200.md, commit befc4df with the clock buffer drawn);
++0.55 mV (`make offset200`, doc/offset-200.md, 2026-12-25 09:30 UTC, commit 7eedf3c, 70.4 core-minutes;
+the same figures as its run on befc4df);
 crossings (`make crossings`, doc/crossings.md, commit 86971c9, before the clock buffer was drawn):
 decision at most 32.9 ns (ff, 1.08 V, 70 C), kick at most 0.022 LSB, noise at most 0.126 mV; leakage
 55.0 nA at ff, 1.32 V, 70 C, wcs passives. What is not met or not built is on signoff/pending.
@@ -164,8 +182,9 @@ signoff/pending.
 
 `.ci/run` installs what the tests use and calls `make test`. Outside CI: `make layout` draws the slice,
 the array, the clock buffer and the core into build/gds/, `make macro` the encoder's flow and the
-macro (build/gds/pyrac.gds), its LEF (build/lef/pyrac.lef) and each t's and ckb's load from its
-extraction (failing when one exceeds the benches' load), `make layout-png` their pictures, `make flow` the encoder through the
+macro (build/gds/pyrac.gds), its LEF (build/lef/pyrac.lef, failing unless the stock flow's OpenROAD
+reads it with no warning) and each t's and ckb's load from its extraction (failing when one exceeds
+the benches' load), `make blackbox` rtl/pyrac.v from the pin list, `make layout-png` their pictures, `make flow` the encoder through the
 stock flow into build/flow, `make encoder` the flow and then the encoder's SPICE netlist
 (build/cells/pyrac_encoder.sp) and routed GDS (build/gds/pyrac_encoder.gds), `make datasheet` doc/datasheet.md from a whole run, `make crossings` the
 short benches at the crossing corners (doc/crossings.md), `make offset200` the 200-instance offset
@@ -174,7 +193,7 @@ doc/error-budget.md from them.
 
 ## Documents
 
-doc/datasheet.md (pins, timing, every figure with its source and run, curves), doc/error-budget.md
+doc/datasheet.md (pins, timing, integration, every figure with its source and run, curves), doc/error-budget.md
 (the error budget), doc/design_review.rst (the project's review table of the plan's faults),
 doc/design-notes.md (each design failure met, its cause and fix, and the attempts of the margin
 work), doc/crossings.md (the crossing runs), doc/offset-200.md (the offset with its spread),

@@ -577,3 +577,39 @@ period costs (C VDD^2 f = 0.05 uW at 1.2 V and 1 MHz); the other moves are of th
 edges against the schematic's, and for the agreement of the encoder's load now on its t and ckb
 (above, the agreement bench's missing load). The causes of the small moves were not traced further.
 Fix: none needed; every row keeps its margin.
+
+## Views: Magic's abstract takes the wire beyond a pin into the pin
+
+Seen: the first LEF of the macro with the pins drawn from the pin list (`make macro`, 2026-12-25)
+gave D0, D2 and D3 4.52 um long, D1 4.10 um, VIN 2.0 um, CLK 1.9 um, and REFN and REFP 1.0 um,
+although every pin shape in the GDS is 1.0 um long. Cause: with `lef write -hide`, Magic's port is
+the label's pin shape together with the paint of the same type that touches it, through the
+subcells: the encoder's routed wire leaving each top pin on Metal2 (up to its first via, 3.1 to
+3.5 um further), and the Metal3 stub of VIN and CLK up to its via; REFN and REFP had their Via2 at
+the pin's end. Fix: layout/pyrac_lef.tcl writes the abstract from a flat copy of the macro in which
+a sliver 0.01 um wide is cut from the metal at each signal pin's inner end (the cuts are written by
+layout/pyrac.py into build/layout/pyrac_abstract.tcl; the GDS keeps its metal); the core's vin bus
+stops 1.3 um from the edge, so that only VIN's pin is on Metal3 within its first micrometre. Every
+signal pin is then 1.0 um long in the LEF, and signoff's lef check of pyrac_top passed.
+
+## Views: the flat abstract keeps one port of a supply strapped twice
+
+Seen: with VSS strapped over both end dummies (x 36 and 676 um), the LEF of the flat abstract held
+VSS's strap at x 36 only; giving the second label its own port index made Magic write two PIN VSS
+blocks. Cause: in the flat copy both labels share one port, and Magic's abstract writes one label's
+geometry a port. Fix: VSS has one strap, over the left dummy beside VDDD's; the core's vss buses
+and its two Metal4 vss lines join the right end, as before.
+
+## Views: an obstruction layer painted into the abstract is not written
+
+Seen: `paint obsm7` over the capacitors before `lef write -hide` gave no TopMetal2 obstruction in the
+LEF. Cause: the hidden abstract obstructs the extent of each metal that the cell holds, and obsm7 is
+no metal. Fix: the abstract's flat copy gets TopMetal2 itself painted over the capacitors with 2 um
+beyond (never the GDS), which the abstract writes as one TopMetal2 obstruction.
+
+## Views: the flow's grid script wants a pitch for one strap
+
+Seen: the encoder's flow stopped at floorplan with PDN-1009 ("The -pitch argument is required") when
+flow/pdn.tcl placed one vddd strap under the macro's VDDD strap with `-number_of_straps 1`. Cause:
+add_pdn_stripe asks for -pitch with -offset even for one strap. Fix: -pitch 690 (wider than the
+strip), and the flow ran through.

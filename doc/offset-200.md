@@ -1,6 +1,6 @@
 # PYRAC comparator offset, 200 fixed-seed mismatch instances at tt
 
-Written by scripts/offset_spread.py from `make offset200` (`signoff sim signoff/pyrac.toml offset --corner tt --samples 200`), 2026-12-25 00:55 UTC, commit befc4df with uncommitted changes under cells, benches, layout or signoff; signoff: tt, sigma of 200 samples. The slice is the one that the configuration gives (extracted where drawn). Offset: the trip point minus the tap, by bisection to 15 uV (PYRAC architecture, Measurement definitions).
+Written by scripts/offset_spread.py from `make offset200` (`signoff sim signoff/pyrac.toml offset --corner tt --samples 200`), 2026-12-25 09:30 UTC, commit 7eedf3c; signoff: tt, sigma of 200 samples. The slice is the one that the configuration gives (extracted where drawn). Offset: the trip point minus the tap, by bisection to 15 uV (PYRAC architecture, Measurement definitions).
 
 | tap | mean mV | sigma mV | least mV | greatest mV |
 |---|---|---|---|---|
