@@ -8,10 +8,12 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
+import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
@@ -183,7 +185,6 @@ def tm2_coupling():
 def gds_cells(path):
     """(the kit's standard cells, the macro's own cells) by name in the macro's GDS; any other name
     stops the script."""
-    import gdstk
     if not path.is_file():
         raise DatasheetError(f"{path}: missing (`make macro` writes it)")
     names = [c.name for c in gdstk.read_gds(str(path)).cells]
@@ -195,11 +196,10 @@ def gds_cells(path):
 
 def lib_revision(path):
     """The revision and date lines of a Liberty file, as the kit writes them."""
-    import os
-    text = Path(os.path.expandvars(path))
-    if not text.is_file():
+    lib = Path(os.path.expandvars(path))
+    if not lib.is_file():
         raise DatasheetError(f"{path}: missing")
-    head = text.read_text(errors="replace")[:4000]
+    head = lib.read_text(errors="replace")[:4000]
     rev = re.search(r'revision\s*:\s*"\$Revision:\s*([^$]+?)\s*\$"', head)
     date = re.search(r'date\s*:\s*"\$Date:\s*([^$]+?)\s*\$"', head)
     if not rev or not date:
