@@ -284,7 +284,7 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - medium
      - the macro sine's cost measured before its `minutes` was set (design notes, the macro sine's
        cost); pyrac_top runs beside the short configurations; 215 core-minutes is the cap
-     - macro sine 28.3 core-minutes on one run before `minutes` was set (60); whole run: 194.9 core-minutes of `signoff run` (the macro's 27.5), 197.0 for the whole `.ci/run`, against 215; the run on a6d21d2, with other work beside it, 216.6: fixed, with a margin of about a tenth that the machine's load takes
+     - macro sine 28.3 core-minutes on one run before `minutes` was set (60); the run on d5b1a6c: 194.9 core-minutes of `signoff run` (the macro's 27.5), 197.0 for the whole `.ci/run`; the run on a6d21d2, with other work beside it, 216.6; whole run (7865fa6): 183.3 and 185.0; the same work on 83a02a6, every part 20 to 35 % slower: 224.1 and 226.2, over 215: open again on a slower machine (signoff/pending, sim-budget)
    * - macro suspected 1
      - the macro's flat extraction joins the encoder's power net to the core's vdd by label
      - high

@@ -152,9 +152,13 @@ Cost: the four `signoff run`s took 183.3 core-minutes (pyrac 144.2, pyrac_slice 
 4.4, pyrac_top 26.2, nearly all of it the macro's sine), and the whole `.ci/run` 185.0
 (`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and the four runs;
 36.3 minutes elapsed), against the 215 core-minutes of the whole `make test` (PYRAC architecture,
-Simulation budget; Macro). The runs before the views took 194.9 and 197.0 (d5b1a6c) and, with other
-work on two more cores beside it, 214.4 and 216.6 (a6d21d2): the figure moves with the machine's
-load. The datasheet's Verification cost section gives each part's share.
+Simulation budget; Macro). The same `.ci/run` on a clean clone of 83a02a6 (the same circuits and
+benches, with this run's docs; every figure the same) took 224.1 and 226.2 core-minutes, over the cap: every part
+ran 20 to 35 % longer (the macro's sine, one ngspice job on the same netlist, 1943 s against
+1564 s), so the machine ran slower, and the budget's margin does not hold on such a machine
+(signoff/pending, sim-budget). The runs before the views took 194.9 and 197.0 (d5b1a6c) and, with
+other work on two more cores beside it, 214.4 and 216.6 (a6d21d2). The datasheet's Verification cost
+section gives each part's share in the first run.
 
 Outside CI: offset sigma at tap 15 of 200 instances 1.95 mV, 95 % interval 1.77 to 2.16 mV, mean
 +0.55 mV (`make offset200`, doc/offset-200.md, 2026-12-25 09:30 UTC, commit 7eedf3c, 70.4 core-minutes;
