@@ -17,10 +17,13 @@ add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
 # -extend_to_boundary takes a strap to both die edges: the stock command has no one-sided extension.
 add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.6} -nets {vss} \
   -offset [expr {36.0 - 3.84}] -pitch 640.0 -number_of_straps 2 -extend_to_boundary
-set vddd [lsearch -inline -index 1 [lmap pin [pyrac_pins] {list [dict get $pin offset] [dict get $pin name]}] VDDD]
-if {$vddd eq ""} { error "pdn.tcl: the pin list has no VDDD strap" }
+set vddd {}
+foreach pin [pyrac_pins] {
+  if {[dict get $pin name] eq "VDDD"} { lappend vddd [dict get $pin offset] }
+}
+if {[llength $vddd] != 1} { error "pdn.tcl: the pin list has not one VDDD strap: $vddd" }
 add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.6} -nets {vddd} \
-  -offset [expr {[lindex $vddd 0] - 3.84}] -pitch 690.0 -number_of_straps 1 -extend_to_boundary
+  -offset [expr {$vddd - 3.84}] -pitch 690.0 -number_of_straps 1 -extend_to_boundary
 add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.6} -nets {vddd} \
   -offset [expr {196.0 - 3.84}] -pitch 160.0 -number_of_straps 3 -extend_to_boundary
 add_pdn_connect -grid {grid} -layers {Metal1 Metal4}

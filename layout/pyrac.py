@@ -158,8 +158,9 @@ def main():
     width, height = cx1, enc_top
     enc_m4 = [(b[0][0], b[0][1] + y_enc, b[1][0], b[1][1] + y_enc) for b in
               (p.bounding_box() for p in enc.polygons if (p.layer, p.datatype) == (METAL["Metal4"], PIN_TYPE))]
+    macro_pins = pinlist.read()
     slivers = []
-    for pin in pinlist.read():
+    for pin in macro_pins:
         layer = METAL[pin.layer]
         if pin.edge == "strap":
             x0, x1 = pin.offset - STRAP_WIDTH / 2, pin.offset + STRAP_WIDTH / 2
@@ -207,7 +208,7 @@ def main():
     # the core's plates, which its abstract writes as obstruction
     flat = core.copy("pyrac_core_flat", deep_copy=True)
     flat.flatten()
-    straps = [(p.offset - STRAP_WIDTH / 2, p.offset + STRAP_WIDTH / 2) for p in pinlist.read() if p.edge == "strap"]
+    straps = [(p.offset - STRAP_WIDTH / 2, p.offset + STRAP_WIDTH / 2) for p in macro_pins if p.edge == "strap"]
     plates = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == L["tm1"]]
     plates = [b for b in plates if not any(x0 - 1e-3 <= b[0][0] and b[1][0] <= x1 + 1e-3 for x0, x1 in straps)]
     kx0 = max(0.0, min(b[0][0] for b in plates) - TM2_KEEPOUT)

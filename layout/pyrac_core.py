@@ -11,7 +11,7 @@ top vss bus over the end dummies to the top edge, where the encoder's vss straps
 
 The macro's side pins and supply straps come from its pin list (cells/pyrac.pins). vin, refn, clk and
 refp reach their pins on Metal3 at the left and right edges; vdd and vss rise to TopMetal1 straps as
-high as the core over the clock column and the end dummies, which hold no other TopMetal1, each
+high as the core over the clock column and the left dummy, which hold no other TopMetal1, each
 joined down to its Metal3 buses (and the vss lines on Metal4) by via stacks. The column carries the
 kit's no-fill layers as the slices do, so the whole core is one no-fill region (design review MR2).
 Every port is labelled on metal in this top cell. Also prints the core's own density of the filled
