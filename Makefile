@@ -99,7 +99,7 @@ lib: venv macro
 	  sed '/^\.include/d' $(LIB_CELLS); } > build/lib/pyrac_cells.sp
 	for c in $(LIB_CORNERS); do \
 	  ( /usr/bin/time -o build/lib/$$c.time -f "lib $$c user %U system %S elapsed %e" \
-	      $(SIGNOFF) sim liberty/pyrac_lib.toml clk_ckb --corner $$c -j 1 --out build/lib/$$c \
+	      $(SIGNOFF) sim liberty/clk_ckb.toml clk_ckb --corner $$c -j 1 --out build/lib/$$c \
 	      > build/lib/$$c.log 2>&1; echo $$? > build/lib/$$c.rc ) & \
 	done; wait
 	for c in $(LIB_CORNERS); do \

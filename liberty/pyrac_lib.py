@@ -4,7 +4,7 @@ script (`make lib`).
 
 Its sources:
 - the clock buffer, measured on the drawn and extracted macro at the corner by liberty/clk_ckb.sp
-  (`signoff sim liberty/pyrac_lib.toml clk_ckb`, its log given by --sim): CLK falling to ckb rising
+  (`signoff sim liberty/clk_ckb.toml clk_ckb`, its log given by --sim): CLK falling to ckb rising
   and ckb's rise at each input transition of the kit's index, and the pin capacitances of CLK, RST_N
   and VIN (charge over swing);
 - the routed encoder's timing models, written by the flow's STA at the corner's library of the kit

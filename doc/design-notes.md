@@ -613,3 +613,17 @@ Seen: the encoder's flow stopped at floorplan with PDN-1009 ("The -pitch argumen
 flow/pdn.tcl placed one vddd strap under the macro's VDDD strap with `-number_of_straps 1`. Cause:
 add_pdn_stripe asks for -pitch with -offset even for one strap. Fix: -pitch 690 (wider than the
 strip), and the flow ran through.
+
+## Views: one register on CLK's fall in the Liberty's function failed signoff's logic
+
+Seen: with the Liberty's function an ff clocked on CLK's fall with VIN as its data (the function an
+earlier trial used, with `precharge = "!CLK"`), signoff's logic check of liberty/pyrac_lib.toml failed
+at every corner, two of 53 steps on each of D0 to D3: VIN rose while CLK was high, CLK fell, and D
+stayed 0 where the function said 1 (`signoff run liberty/pyrac_lib.toml --only logic`, 2026-12-25
+12:57 UTC, 23.7 core-minutes). Cause: the comparators take VIN at CLK's rise, and the hold latches
+keep that decision; the encoder's register takes the latches' code at CLK's fall, so a VIN that
+moves while CLK is high is not converted. Fix: two registers in the function, the comparators and
+hold latches (VIN at CLK's rise, which RST_N does not clear) and the encoder's register (their
+code at CLK's fall, cleared by RST_N), and no `precharge`, so that the check may move VIN either
+way while CLK is high; logic then passed at all three corners, 12 of 12 items (13:08 UTC, 62.4
+core-minutes with the longer vectors).
