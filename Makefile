@@ -9,12 +9,13 @@
 #   make blackbox    rtl/pyrac.v, the macro's Verilog black box, from its pin list (cells/pyrac.pins)
 #   make lib         the macro's Liberty at the kit's typ, slow and fast conditions, into build/lib
 #   make lib-signoff the Liberty judged by signoff's kind models (liberty/pyrac_lib.toml), outside CI
+#   make integration the macro beside four MCU registers through the stock flow, into build/integration
 PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 
-.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow encoder datasheet macro blackbox lib lib-signoff
+.PHONY: all venv converter test pytest signoff tables budget crossings layout offset200 layout-png flow encoder datasheet macro blackbox integration lib lib-signoff
 all: converter
 
 venv: $(VENV)/.done
@@ -52,6 +53,12 @@ layout-png: macro
 # the encoder through the stock OpenROAD flow on sg13g2_stdcell, into build/flow
 flow:
 	flow/run.sh
+
+# the smallest MCU-side top (the macro and four registers on the MCU's clock) through the stock flow
+# to its final report, into build/integration (flow/integration/), from the macro's views that
+# `make macro` and `make lib` build; the integration bench (signoff/pyrac_top.toml) runs the same
+integration:
+	flow/integration/run.sh
 
 # the encoder as a strip over the core: the flow, then its final netlist as SPICE of the kit's cells
 # (build/cells/pyrac_encoder.sp, flow/encoder_spice.py) and its routed GDS (build/gds/pyrac_encoder.gds)
