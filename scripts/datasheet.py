@@ -207,6 +207,163 @@ def lib_revision(path):
     return rev.group(1), date.group(1)
 
 
+LIB_CORNERS = {"typ": "tt, 1.20 V, 25 C", "slow": "ss, 1.08 V, 125 C", "fast": "ff, 1.32 V, -40 C"}
+LIB_SLEW_INDEX, LIB_LOAD_INDEX = 2, 1     # the Liberty's third transition point and second load
+LIB_SIGNOFF_ITEMS = 12                     # failed items and notes shown for each check
+
+
+def liberty_figures(lib_dir):
+    """Timing of the macro's Liberty (`make lib`) at each corner: D from CLK's fall and RST_N's
+    clear (least and greatest over D0..D3), RST_N's recovery and removal, at the index points
+    LIB_SLEW_INDEX (transition) and LIB_LOAD_INDEX (load); the pin capacitances."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "liberty"))
+    import pyrac_lib  # noqa: E402
+    out = {}
+    for corner in LIB_CORNERS:
+        path = lib_dir / f"pyrac_{corner}.lib"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing (make lib)")
+        cell = pyrac_lib.one(pyrac_lib.one(pyrac_lib.parse(path.read_text()), "library"), "cell", "pyrac")
+        pins_ = {p[1][0]: p for p in pyrac_lib.find(cell, "pin")}
+        slew = pyrac_lib.SLEWS[LIB_SLEW_INDEX]
+        load = pyrac_lib.LOADS[LIB_LOAD_INDEX]
+
+        def at(t, table, i, j):
+            values = pyrac_lib.one(t, table)[2]["values"].replace('"', "").split(",")
+            return float(values[i * len(pyrac_lib.SLEWS) + j])
+
+        f = {"slew": slew, "load_ff": load * 1e3}
+        for key, related, ttype, tables in (("clk", "CLK", "falling_edge", ("cell_rise", "cell_fall")),
+                                            ("clear", "RST_N", "clear", ("cell_fall",))):
+            for table in tables:
+                vals = [at(pyrac_lib.timing(pins_[f"D{b}"], related, ttype), table, LIB_SLEW_INDEX, LIB_LOAD_INDEX)
+                        for b in range(4)]
+                f[f"{key}_{table}"] = (min(vals), max(vals))
+        for ttype in ("recovery_falling", "removal_falling"):
+            f[ttype] = at(pyrac_lib.timing(pins_["RST_N"], "CLK", ttype), "rise_constraint",
+                          LIB_SLEW_INDEX, LIB_SLEW_INDEX)
+        for name in ("CLK", "RST_N", "VIN"):
+            f[f"cap_{name}"] = float(pins_[name][2]["capacitance"])
+        f["pulse_high"] = float(pins_["CLK"][2]["min_pulse_width_high"])
+        f["pulse_low"] = float(pins_["CLK"][2]["min_pulse_width_low"])
+        f["max_cap"] = float(pins_["D0"][2]["max_capacitance"])
+        out[corner] = f
+    return out
+
+
+def lib_costs(lib_dir):
+    """Processor time (core-minutes) of each corner's clock-buffer run in `make lib`."""
+    out = {}
+    for corner in LIB_CORNERS:
+        path = lib_dir / f"{corner}.time"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing (make lib)")
+        m = re.search(r"user ([0-9.]+) system ([0-9.]+) elapsed ([0-9.]+)", path.read_text())
+        if not m:
+            raise DatasheetError(f"{path}: unreadable")
+        out[corner] = (float(m.group(1)) + float(m.group(2))) / 60
+    return out
+
+
+def lib_signoff(folder):
+    """The kind models run of the Liberty (`make lib-signoff`): its run record, each check's line and
+    the verdict, or None when no run is there. A run with no end line is unfinished."""
+    record, log = folder / "run.txt", folder / "signoff.log"
+    if not record.is_file():
+        return None
+    run = {"lines": [], "verdict": None}
+    for line in record.read_text().splitlines():
+        key, _, rest = line.partition(" ")
+        if key in ("commit", "start", "end", "exit"):
+            run[key] = rest
+        elif key == "user":
+            m = re.match(r"([0-9.]+) system ([0-9.]+) elapsed ([0-9.]+)", rest)
+            if not m:
+                raise DatasheetError(f"{record}: unreadable line {line!r}")
+            run["cpu_min"] = (float(m.group(1)) + float(m.group(2))) / 60
+            run["elapsed_min"] = float(m.group(3)) / 60
+    if log.is_file():
+        shown = 0
+        for line in log.read_text().splitlines():
+            if re.match(r"(PASS|FAIL|OPEN|N/A|ERROR|SKIP)\s", line):
+                run["lines"].append(line.strip())
+                shown, more = 0, 0
+            elif re.match(r"\s+(fail|note:)", line) and run["lines"]:
+                shown += 1
+                if shown <= LIB_SIGNOFF_ITEMS:
+                    run["lines"].append("    " + line.strip())
+                elif shown == LIB_SIGNOFF_ITEMS + 1:
+                    run["lines"].append("    (more items in build/lib-signoff/signoff.log)")
+            elif line.startswith("SIGNOFF "):
+                run["verdict"] = line.strip()
+    return run
+
+
+def liberty_section(w, lib_dir, lib_signoff_dir):
+    """The Liberty's timing at each corner, and its kind models run's verdict and cost."""
+    lib = liberty_figures(lib_dir)
+    cost = lib_costs(lib_dir)
+    t = lib["typ"]
+    w("## Digital timing (Liberty)")
+    w("")
+    w("build/lib/pyrac_typ.lib, pyrac_slow.lib and pyrac_fast.lib (`make lib`), at the kit's standard-cell")
+    w("conditions (" + "; ".join(f"{c} {words}" for c, words in LIB_CORNERS.items()) + "), which lie")
+    w("outside the converter's 0 to 70 C: only the digital timing is given there. Each is the routed")
+    w("encoder's timing model, written by the flow's STA at that corner's library of the kit, with the")
+    w("clock buffer's CLK-to-ckb delay added in front of its clock; that delay and the pin capacitances")
+    w("are measured by one run of liberty/clk_ckb.sp a corner on the extracted macro (" +
+      ", ".join(f"{c} {m:.1f}" for c, m in cost.items()) + " core-minutes in the run of `make lib`")
+    w("that built these files). D0 to D3 change after CLK's fall and RST_N's fall; VIN, REFP and REFN")
+    w("are inputs with no timing. Figures at a CLK or RST_N transition of "
+      f"{t['slew']:g} ns (20 to 80 %) and a load of {t['load_ff']:.1f} fF on D, least to greatest over D0 to D3:")
+    w("")
+    w("| parameter | " + " | ".join(LIB_CORNERS) + " | unit |")
+    w("|---|---|---|---|---|")
+
+    def span(key, corner):
+        lo, hi = lib[corner][key]
+        return f"{lo:.3f} to {hi:.3f}"
+
+    w("| CLK falling to D rising | " + " | ".join(span("clk_cell_rise", c) for c in LIB_CORNERS) + " | ns |")
+    w("| CLK falling to D falling | " + " | ".join(span("clk_cell_fall", c) for c in LIB_CORNERS) + " | ns |")
+    w("| RST_N falling to D falling (clear) | " + " | ".join(span("clear_cell_fall", c) for c in LIB_CORNERS) + " | ns |")
+    w("| RST_N rising, recovery before CLK falling | " + " | ".join(f"{lib[c]['recovery_falling']:.3f}" for c in LIB_CORNERS) + " | ns |")
+    w("| RST_N rising, removal after CLK falling | " + " | ".join(f"{lib[c]['removal_falling']:.3f}" for c in LIB_CORNERS) + " | ns |")
+    w("| CLK pulse width, high, least | " + " | ".join(f"{lib[c]['pulse_high']:g}" for c in LIB_CORNERS) + " | ns |")
+    w("| CLK pulse width, low, least | " + " | ".join(f"{lib[c]['pulse_low']:g}" for c in LIB_CORNERS) + " | ns |")
+    w("| CLK capacitance | " + " | ".join(f"{lib[c]['cap_CLK'] * 1e3:.2f}" for c in LIB_CORNERS) + " | fF |")
+    w("| RST_N capacitance | " + " | ".join(f"{lib[c]['cap_RST_N'] * 1e3:.2f}" for c in LIB_CORNERS) + " | fF |")
+    w("| VIN capacitance (charge over a rail-to-rail step) | " + " | ".join(f"{lib[c]['cap_VIN']:.1f}" for c in LIB_CORNERS) + " | pF |")
+    w("| D load, greatest | " + " | ".join(f"{lib[c]['max_cap'] * 1e3:g}" for c in LIB_CORNERS) + " | fF |")
+    w("")
+    w("The pulse widths are those the converter is characterised at (the evaluation and the")
+    w("precharge of the specification's clock), not the least the circuit tolerates. A negative")
+    w("recovery or removal means that RST_N may rise that long after (recovery) or before (removal)")
+    w("CLK's fall.")
+    w("")
+    run = lib_signoff(lib_signoff_dir)
+    w("The Liberty's check is signoff's kind models (liberty/pyrac_lib.toml, `make lib-signoff`, outside")
+    w("CI). No check of the project's own compares the Liberty with a bench.")
+    w("")
+    if run is None:
+        w("No run of `make lib-signoff` is recorded in " + str(lib_signoff_dir) + ".")
+    else:
+        where = f"commit {run.get('commit', '?')}, started {run.get('start', '?')}"
+        if "end" not in run:
+            w(f"The run of `make lib-signoff` ({where}) had not finished when this datasheet was written;")
+            w("the checks that had reported by then:")
+        else:
+            w(f"The run of `make lib-signoff` ({where}, ended {run['end']}): "
+              f"{run.get('cpu_min', float('nan')):.1f} core-minutes, {run.get('elapsed_min', float('nan')):.1f} minutes elapsed; "
+              f"its verdict: {run['verdict'] or 'none printed'}.")
+        w("")
+        w("```")
+        for line in run["lines"]:
+            w(line)
+        w("```")
+    w("")
+
+
 def run_dir(folder, config, bench, where):
     path = folder / config / "spec" / bench / where
     if not path.is_dir():
@@ -247,6 +404,20 @@ CHARACTERISTICS = [
      "macro flat: core and routed encoder, codes at D[3:0]"),
     ("Samples whose code differs from the encoder model's", "pyrac_top", "macro_code_differences",
      EXTRACTED, "macro, the routed encoder against pyrac.encoder"),
+    ("Integration run: routing violations", "pyrac_top", "integration_route_violations", "integration",
+     "the MCU-side top, stock flow"),
+    ("Integration run: antenna violations", "pyrac_top", "integration_antenna_violations", "integration",
+     "the MCU-side top, stock flow"),
+    ("Integration run: the macro's supply pins unconnected or not analysed", "pyrac_top",
+     "integration_unconnected_supplies", "integration", "the final report's power-grid analysis"),
+    ("Integration run: setup slack, D to the MCU's registers, slow", "pyrac_top", "integration_setup_slow",
+     "integration", "the macro's Liberty"),
+    ("Integration run: hold slack, D to the MCU's registers, slow", "pyrac_top", "integration_hold_slow",
+     "integration", "the macro's Liberty"),
+    ("Integration run: setup slack, D to the MCU's registers, fast", "pyrac_top", "integration_setup_fast",
+     "integration", "the macro's Liberty"),
+    ("Integration run: hold slack, D to the MCU's registers, fast", "pyrac_top", "integration_hold_fast",
+     "integration", "the macro's Liberty"),
 ]
 
 
@@ -257,6 +428,13 @@ NO_CORNER = {
     "flow_setup": "the kit's slow and fast libraries, 5 % derate",
     "flow_hold": "the kit's slow and fast libraries, 5 % derate",
     "flow_violations": "the routed die",
+    "integration_route_violations": "the routed top",
+    "integration_antenna_violations": "the routed top",
+    "integration_unconnected_supplies": "VDD, VDDA and VSS of the top",
+    "integration_setup_slow": "the kit's slow library (1.08 V, 125 C)",
+    "integration_hold_slow": "the kit's slow library (1.08 V, 125 C)",
+    "integration_setup_fast": "the kit's fast library (1.32 V, -40 C)",
+    "integration_hold_fast": "the kit's fast library (1.32 V, -40 C)",
 }
 
 
@@ -479,6 +657,7 @@ def write(args):
     verdicts = {c: reports[c]["verdict"] for c in CONFIGS}
     cpu = {c: run["configs"][c]["cpu_s"] / 60 for c in CONFIGS}
     total_cpu = sum(cpu.values())
+    lib_cost = lib_costs(built / "lib")
     parts = shares(folder)
 
     lines = []
@@ -613,6 +792,7 @@ def write(args):
     w("edge, about 100 ns after CLK's rising edge n plus the register's clock-to-output delay, until")
     w("the same edge one period later. RST_N low clears D to 0 at once, whatever the clock does.")
     w("")
+    liberty_section(w, built / "lib", Path(args.lib_signoff))
     w("## Electrical characteristics")
     w("")
     w(f"Figures from {name}; min and max over the corners and instances in 'over', typ the mean at")
@@ -620,7 +800,8 @@ def write(args):
     w("array and the clock buffer under the core's schematic, or for the macro's rows the whole macro")
     w("flat, its encoder as the routed standard cells; 'model' is pyrac.model from block runs of the")
     w("extracted slice at the same corner; 'RTL' and 'routed' are the encoder in Icarus and after the")
-    w("stock OpenROAD flow.")
+    w("stock OpenROAD flow; 'integration' is the integration run (flow/integration/, doc/integration.md):")
+    w("the macro's views beside four MCU registers through the stock flow, no hand edit.")
     w("")
     w("| parameter | min | typ | max | unit | limit | over | from | note |")
     w("|---|---|---|---|---|---|---|---|---|")
@@ -728,7 +909,9 @@ def write(args):
     w("")
     w(f"The whole run's `signoff run`s took {total_cpu:.1f} core-minutes (user and system time of each),")
     w(f"against the budget's {BUDGET_CORE_MINUTES} for the whole `make test`; the builds before them (the")
-    w("layout, the encoder's flow, the macro's extraction) and pytest are not counted here. Verdicts: "
+    w("layout, the encoder's flow, the macro's extraction, the Liberty) and pytest are not counted here.")
+    w(f"Of those builds, `make lib`'s three clock-buffer runs took {sum(lib_cost.values()):.1f} core-minutes ("
+      + ", ".join(f"{c} {m:.1f}" for c, m in lib_cost.items()) + "). Verdicts: "
       + ", ".join(f"{c} {verdicts[c]}" for c in CONFIGS) + ".")
     w("")
     w("| configuration | core-minutes | elapsed minutes |")
@@ -764,6 +947,8 @@ def main():
                         help="the 200-instance run's name, as the datasheet gives it")
     parser.add_argument("--built", default="build",
                         help="the build folder of the same run: macro_loads.txt, lef/, layout/")
+    parser.add_argument("--lib-signoff", default="build/lib-signoff",
+                        help="the Liberty's kind models run (`make lib-signoff`): run.txt, signoff.log")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc")
     args = parser.parse_args()
