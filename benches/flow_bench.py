@@ -1,13 +1,14 @@
 """The flow bench: flow/run.sh, then slack and violations from the flow's own final reports."""
 
 import argparse
-import json
 import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from pyrac.flowreports import BenchError, metric, read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow" / "run.sh"
@@ -16,28 +17,6 @@ DESIGN = "pyrac_encoder"
 TIMEOUT = 1800      # seconds for the whole flow
 CLOCK = "create_clock -name ckb -period 1000.0000 -waveform {100.0000 1000.0000} [get_ports {clk}]"
 DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_text(path):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    return path.read_text()
-
-
-def metric(path, key):
-    """A number from one of the flow's metrics files."""
-    try:
-        metrics = json.loads(read_text(path))
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} is not JSON: {error}") from None
-    value = metrics.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise BenchError(f"{path}: {key} is {value!r}, not a number")
-    return value
 
 
 def density_rules(deck):

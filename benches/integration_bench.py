@@ -14,7 +14,6 @@ macro's own.
 """
 
 import argparse
-import json
 import os
 import re
 import resource
@@ -23,6 +22,7 @@ import sys
 from pathlib import Path
 
 from pyrac import pins as pinlist
+from pyrac.flowreports import BenchError, metric, read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow" / "integration" / "run.sh"
@@ -41,28 +41,6 @@ PSM_FAILED = re.compile(r"\[ERROR PSM-0069\] Check connectivity failed on (\S+)\
 PSM_ANY = re.compile(r"\[(INFO|WARNING|ERROR) PSM-\d+\]")
 IR_NET = re.compile(r"Net\s+:\s+(\S+)$")
 FINAL_STOP = re.compile(r"Error: final_report\.tcl, \d+ PSM-0069$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_text(path):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    return path.read_text()
-
-
-def metric(path, key):
-    """A number from one of the flow's metrics files."""
-    try:
-        metrics = json.loads(read_text(path))
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} is not JSON: {error}") from None
-    value = metrics.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise BenchError(f"{path}: {key} is {value!r}, not a number")
-    return value
 
 
 def power_grid(report):
