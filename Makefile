@@ -111,7 +111,7 @@ lib: venv macro
 	done; wait
 	for c in $(LIB_CORNERS); do \
 	  test "$$(cat build/lib/$$c.rc)" = 0 || { cat build/lib/$$c.log; exit 1; }; \
-	  $(PY) liberty/pyrac_lib.py --corner $$c --sim build/lib/$$c/spec/clk_ckb/$$c/run.log \
+	  $(PY) liberty/pyrac_lib.py --corner $$c --sim build/lib/$$c/spec/clk_ckb/$$c \
 	    --work build/lib/$$c/models --out build/lib/pyrac_$$c.lib || exit 1; \
 	done
 

@@ -4,7 +4,7 @@ script (`make lib`).
 
 Its sources:
 - the clock buffer, measured on the drawn and extracted macro at the corner by liberty/clk_ckb.sp
-  (`signoff sim liberty/clk_ckb.toml clk_ckb`, its log given by --sim): CLK falling to ckb rising
+  (`signoff sim liberty/clk_ckb.toml clk_ckb`, its run folder given by --sim): CLK falling to ckb rising
   and ckb's rise at each input transition of the kit's index, and the pin capacitances of CLK, RST_N
   and VIN (charge over swing);
 - the routed encoder's timing models, written by the flow's STA at the corner's library of the kit
@@ -31,12 +31,12 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from pyrac import pins as pinlist  # noqa: E402
+from pyrac import printed  # noqa: E402
 
 # the kit's standard-cell index (ns, 20 % to 80 %, and pF), which liberty/clk_ckb.sp measures at
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -58,16 +58,6 @@ RESULTS = "build/flow/results/ihp-sg13g2/pyrac_encoder/base"
 
 
 # --- reading ---------------------------------------------------------------------------------------
-
-def figures(log):
-    """The 'name = number' lines that the bench printed."""
-    out = {}
-    for line in open(log):
-        m = re.match(r"\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
-
 
 def parse(text):
     """A Liberty file as nested groups: (name, args, attributes, children). Simple attributes map
@@ -285,22 +275,22 @@ def lef_size(path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", required=True, choices=sorted(KIT_LIBS))
-    ap.add_argument("--sim", required=True, help="the log of liberty/clk_ckb.sp at the corner")
+    ap.add_argument("--sim", required=True, help="the run folder of liberty/clk_ckb.sp at the corner")
     ap.add_argument("--out", required=True)
     ap.add_argument("--work", required=True, help="a folder for the encoder's timing models")
     args = ap.parse_args()
 
     name, vdd, temp = KIT_LIBS[args.corner]
     kit_lib = os.path.join(os.environ["FLOW_HOME"], "platforms/ihp-sg13g2/lib", name)
-    clk = figures(args.sim)
     n = len(SLEWS)
     need = [f"clk_fall_to_ckb_rise_ns_{i + 1}" for i in range(n)] + \
            [f"ckb_rise_transition_ns_{i + 1}" for i in range(n)] + \
            ["clk_rise_capacitance_pf", "clk_fall_capacitance_pf", "rst_n_rise_capacitance_pf",
             "rst_n_fall_capacitance_pf", "vin_rise_capacitance_pf"]
-    missing = [k for k in need if k not in clk]
-    if missing:
-        raise SystemExit(f"pyrac_lib: {args.sim} lacks {', '.join(missing)}")
+    try:
+        clk = printed.required(args.sim, need)
+    except printed.PrintedError as err:
+        raise SystemExit(f"pyrac_lib: {err}")
 
     os.makedirs(args.work, exist_ok=True)
     env = dict(os.environ, PYRAC_RESULTS=os.path.join(ROOT, RESULTS), PYRAC_KIT_LIB=kit_lib,
