@@ -117,7 +117,8 @@ lib: venv macro
 
 # The Liberty judged by signoff's kind models, outside CI (its arcs replay the extracted macro for
 # more than an hour): liberty/pyrac_lib.toml, which includes the locked signoff/pyrac_lib.limits.toml,
-# on the Liberty and the macro that `make lib` and `make macro` left in build/, a core a corner. Its
+# on the Liberty and the macro that `make lib` and `make macro` left in build/, on six cores (each
+# corner's two arcs decks side by side). Its
 # record (commit, start, end, processor time, exit status), log and report go to build/lib-signoff/
 # for the datasheet: its verdict, each check's result and its cost.
 LIB_SIGNOFF := build/lib-signoff
@@ -128,7 +129,7 @@ lib-signoff: venv
 	@{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
 	  echo "start $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(LIB_SIGNOFF)/run.txt
 	status=0; /usr/bin/time -a -o $(LIB_SIGNOFF)/run.txt -f "user %U system %S elapsed %e" \
-	  $(SIGNOFF) run liberty/pyrac_lib.toml -j 3 --out $(LIB_SIGNOFF)/signoff > $(LIB_SIGNOFF)/signoff.log 2>&1 \
+	  $(SIGNOFF) run liberty/pyrac_lib.toml -j 6 --out $(LIB_SIGNOFF)/signoff > $(LIB_SIGNOFF)/signoff.log 2>&1 \
 	  || status=$$?; \
 	grep -v '^Command exited with non-zero status' $(LIB_SIGNOFF)/run.txt > $(LIB_SIGNOFF)/run.tmp; \
 	mv $(LIB_SIGNOFF)/run.tmp $(LIB_SIGNOFF)/run.txt; \

@@ -594,7 +594,8 @@ def elapsed_minutes(run_folder):
 def shares(folder):
     """Each bench's and fault's minutes: the span of file times in each run folder, summed.
 
-    A fault's share is its build (patch.log.cmd to build.log) and its benches' run folders.
+    A fault's share is its patch and build (patch.log.cmd to build.log, or to patch.log for a fault
+    with nothing to build) and its benches' run folders.
     """
     out = {}
     for config in CONFIGS:
@@ -603,9 +604,10 @@ def shares(folder):
             out[f"{config}: {bench.name}"] = sum(elapsed_minutes(r) for r in bench.glob("*") if r.is_dir())
         faults = folder / config / "faults"
         for fault in sorted(p for p in faults.glob("*") if p.is_dir()):
-            build = [fault / n for n in ("patch.log.cmd", "build.log")]
+            end = "build.log" if (fault / "build.log.cmd").is_file() else "patch.log"
+            build = [fault / n for n in ("patch.log.cmd", end)]
             if not all(b.is_file() for b in build):
-                raise DatasheetError(f"{fault}: no patch.log.cmd or build.log")
+                raise DatasheetError(f"{fault}: no patch.log.cmd or {end}")
             minutes = (build[1].stat().st_mtime - build[0].stat().st_mtime) / 60
             minutes += sum(elapsed_minutes(r) for r in fault.glob("run/spec/*/*") if r.is_dir())
             out[f"{config}: fault {fault.name}"] = minutes

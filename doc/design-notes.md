@@ -627,3 +627,13 @@ hold latches (VIN at CLK's rise, which RST_N does not clear) and the encoder's r
 code at CLK's fall, cleared by RST_N), and no `precharge`, so that the check may move VIN either
 way while CLK is high; logic then passed at all three corners, 12 of 12 items (13:08 UTC, 62.4
 core-minutes with the longer vectors).
+
+## Views: the Liberty's first kind models run stopped at signoff's time-out
+
+Seen: the first whole run of `make lib-signoff` (commit f8446a2, 2026-12-25 13:35 UTC) passed lock
+and liberty, and logic at the slow corner; each corner's two arcs decks (35 to 38 evaluations of the
+extracted macro replayed one after another, about 2 minutes each with other work beside them) stopped
+after 29 to 30 minutes with 8 to 20 of their evaluations done, and no arcs verdict came. It was
+stopped by hand at 14:37 UTC, 61.6 minutes and 147.9 core-minutes in. Cause: signoff's time-out of a
+simulation is shorter than one arcs deck. Fix: `patience = 4` in liberty/pyrac_lib.toml (four times
+every tool's time-out), and the run on six cores, so that each corner's two decks run side by side.
