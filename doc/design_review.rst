@@ -10,7 +10,8 @@ trial of the macro in the stock flow (IR1 to IR5) and the review of the views, l
 plan (VR1, VR4 and VR5 so far). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it with its
 figure. "Whole run" is the run named in the README's results (`.ci/run` on a clean clone of commit
-7865fa6, its runs of `signoff run` 2026-12-25, 08:43 to 09:18 UTC); the macro's rows before the views name
+0d68840, its runs of `signoff run` 2026-12-25, 13:48 to 14:32 UTC), which gave every figure of the
+run before it (7865fa6, 08:43 to 09:18 UTC) again and the integration run's; the macro's rows before the views name
 the run on d5b1a6c (04:06 to 04:42 UTC), whose figures the whole run repeated but for the encoder's
 setup slack and the macro's ckb load and encoder power; rows of earlier reviews name figures of the
 run they were first written from where the whole run did not rerun them; "crossings" is doc/crossings.md's run; "hand run" is a
@@ -285,7 +286,7 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - medium
      - the macro sine's cost measured before its `minutes` was set (design notes, the macro sine's
        cost); pyrac_top runs beside the short configurations; 215 core-minutes is the cap
-     - macro sine 28.3 core-minutes on one run before `minutes` was set (60); the run on d5b1a6c: 194.9 core-minutes of `signoff run` (the macro's 27.5), 197.0 for the whole `.ci/run`; the run on a6d21d2, with other work beside it, 216.6; whole run (7865fa6): 183.3 and 185.0; the same work on 83a02a6, every part 20 to 35 % slower: 224.1 and 226.2, over 215: open again on a slower machine (signoff/pending, sim-budget)
+     - macro sine 28.3 core-minutes on one run before `minutes` was set (60); the run on d5b1a6c: 194.9 core-minutes of `signoff run` (the macro's 27.5), 197.0 for the whole `.ci/run`; the run on a6d21d2, with other work beside it, 216.6; the run on 7865fa6: 183.3 and 185.0; the same work on 83a02a6, every part 20 to 35 % slower: 224.1 and 226.2, over 215; whole run (0d68840, with the Liberty's 4.6 and the integration bench's and its planted case's 2.4 added, and the Liberty's kind models run on the same machine): 214.3 of `signoff run`, 220.9 for the whole `.ci/run`: open on a slower or busier machine (signoff/pending, sim-budget)
    * - macro suspected 1
      - the macro's flat extraction joins the encoder's power net to the core's vdd by label
      - high

@@ -99,13 +99,14 @@ cover the core (Activ, GatPoly and the metals), so the SoC's fill stays out of i
 
 ## Results
 
-"Whole run" is `.ci/run` on a clean clone of commit 7865fa6 beside the specification's folder, with
-an empty HOME, on 8 cores: pytest (132 passed), `make macro`'s builds, then `signoff run` of
-signoff/pyrac_slice.toml, signoff/pyrac_array.toml and signoff/pyrac.toml, with
-signoff/pyrac_top.toml beside them, from 2026-12-25 08:43 to 09:18 UTC: all four SIGNOFF PASS.
-Against the run before the views (commit d5b1a6c) only the encoder's setup slack moved (41.85 to
-42.02 ns, its top pins moved onto the grid), and the macro's ckb load and encoder power a little;
-every other figure below is the same.
+"Whole run" is `.ci/run` on a clean clone of commit 0d68840 beside the specification's folder, with
+an empty HOME, on 8 cores: pytest (139 passed), `make macro`'s and `make lib`'s builds, then
+`signoff run` of signoff/pyrac_slice.toml, signoff/pyrac_array.toml and signoff/pyrac.toml, with
+signoff/pyrac_top.toml (the drawn macro and the integration run) beside them, from 2026-12-25 13:48
+to 14:32 UTC: all four SIGNOFF PASS, the planted cases caught (vdda_dropped among them). Every
+converter and macro figure below is the same as in the run before the views' Liberty and
+integration run (commit 7865fa6; its spec tables compared row by row with this README's table of
+that run); the integration rows are new.
 "Extracted" means the drawn cells as signoff extracts them (Magic, capacitance only): the slice,
 the array and the clock buffer under the core's schematic, or for the macro's rows the whole macro
 flat, the encoder as its routed standard cells on VDDD; "model" is pyrac.model fed by block runs of
@@ -157,17 +158,28 @@ against the benches' 42 fF and 35 fF (`make macro`); on the macro's extraction a
 flow's DRC also flags 15 of the kit's chip-level density markers on the strip alone, which the
 violations row does not count (signoff/pending, flow-density).
 
-Cost: the four `signoff run`s took 183.3 core-minutes (pyrac 144.2, pyrac_slice 8.5, pyrac_array
-4.4, pyrac_top 26.2, nearly all of it the macro's sine), and the whole `.ci/run` 185.0
-(`/usr/bin/time`: its apt-get and venv install, `make macro`'s builds, pytest and the four runs;
-36.3 minutes elapsed), against the 215 core-minutes of the whole `make test` (PYRAC architecture,
-Simulation budget; Macro). The same `.ci/run` on a clean clone of 83a02a6 (the same circuits and
-benches, with this run's docs; every figure the same) took 224.1 and 226.2 core-minutes, over the cap: every part
-ran 20 to 35 % longer (the macro's sine, one ngspice job on the same netlist, 1943 s against
-1564 s), so the machine ran slower, and the budget's margin does not hold on such a machine
-(signoff/pending, sim-budget). The runs before the views took 194.9 and 197.0 (d5b1a6c) and, with
-other work on two more cores beside it, 214.4 and 216.6 (a6d21d2). The datasheet's Verification cost
-section gives each part's share in the first run.
+The Liberty (`make lib`, in the whole run): CLK falling to D 0.74 to 0.89 ns at typ, 1.14 to
+1.37 ns at slow and 0.51 to 0.60 ns at fast, the clear 0.70 to 0.78, 1.11 to 1.25 and 0.47 to
+0.52 ns, RST_N's recovery before CLK's fall 0.044, 0.121 and 0.006 ns (at 0.174 ns transitions and
+23.4 fF; datasheet, Digital timing). The integration run (pyrac_top, integration bench): the macro
+placed R0 at (50.40, 50.40) um, 15 steps of its grid, in a 796.8 um x 257.04 um die beside four
+registers; VDDA, VDDD and VSS on the top's VDDA, VDD and VSS, each found connected by the final
+report's power-grid analysis; no buffer on VIN, REFP or REFN. Its check by signoff's kind models
+(`make lib-signoff`, outside CI) is recorded in the datasheet with its verdict and cost.
+
+Cost: the four `signoff run`s took 214.3 core-minutes (pyrac 165.6, pyrac_slice 9.9, pyrac_array
+5.3, pyrac_top 33.6, of which the integration bench about 1.5 and its planted case 0.9), `make lib`'s
+three clock-buffer runs 4.6, and the whole `.ci/run` 220.9 (`/usr/bin/time`: its apt-get and venv
+install, `make macro`'s and `make lib`'s builds, pytest and the four runs; 47.9 minutes elapsed),
+against the 215 core-minutes of the whole `make test` (PYRAC architecture, Simulation budget;
+Macro; Views and integration): over the cap (signoff/pending, sim-budget). The views added about
+7.0 core-minutes (the Liberty's runs 4.6, the integration bench and its planted case 2.4), within the
+15 that the views' budget allows without a saving elsewhere. The same work cost more than in the
+run on 7865fa6 (183.3 and 185.0): the Liberty's kind models run (three ngspice jobs) ran on the
+same machine for the whole of it, so more jobs ran than the machine has cores. The runs on 83a02a6
+(224.1 and 226.2) and on 02621c1 (251.2 and 253.1) did the same work as 7865fa6's with no other
+job beside them: the machine's speed moves the cost by more than the margin. The datasheet's
+Verification cost section gives each part's share.
 
 Outside CI: offset sigma at tap 15 of 200 instances 1.95 mV, 95 % interval 1.77 to 2.16 mV, mean
 +0.55 mV (`make offset200`, doc/offset-200.md, 2026-12-25 09:30 UTC, commit 7eedf3c, 70.4 core-minutes;
