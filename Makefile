@@ -118,9 +118,9 @@ lib: venv macro
 # The Liberty judged by signoff's kind models, outside CI (its arcs replay the extracted macro for
 # more than an hour): liberty/pyrac_lib.toml, which includes the locked signoff/pyrac_lib.limits.toml,
 # on the Liberty and the macro that `make lib` and `make macro` left in build/, on six cores (each
-# corner's two arcs decks side by side). Its
-# record (commit, start, end, processor time, exit status), log and report go to build/lib-signoff/
-# for the datasheet: its verdict, each check's result and its cost.
+# corner's two arcs decks side by side). Its record (commit, start, end, processor time, exit
+# status) and log go to build/lib-signoff/ for the datasheet: its verdict, each check's result and
+# its cost.
 LIB_SIGNOFF := build/lib-signoff
 lib-signoff: venv
 	for f in build/lib/pyrac_typ.lib build/lib/pyrac_slow.lib build/lib/pyrac_fast.lib build/lib/pyrac_cells.sp \

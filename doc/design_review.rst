@@ -373,7 +373,10 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
        each analysed and connected (unconnected supply pins 0), no buffer on the analog nets,
        routing and antenna violations 0; without dont_touch the flow put buffers on the analog
        ports and stopped in placement (a trial of the integration run's first cut, RSZ-0027 and
-       RSZ-2008); fixed
+       RSZ-2008); with the macro's VDDA joined to VDD in flow/integration/pdn.tcl the flow stopped
+       at its power grid (PDN-1006, no VDDA net: a hand run on a copy, 15:02 UTC), so no run of
+       this script joins the two unseen; the bench itself does not compare VDDA's net with VDDD's;
+       fixed
    * - VR1
      - the platform's grid script joins and draws only VDD and VSS, and the final report analyses
        only PWR_NETS_VOLTAGES, so a check of unconnected supplies would pass a macro with none

@@ -343,7 +343,9 @@ def liberty_section(w, lib_dir, lib_signoff_dir):
     w("")
     run = lib_signoff(lib_signoff_dir)
     w("The Liberty's check is signoff's kind models (liberty/pyrac_lib.toml, `make lib-signoff`, outside")
-    w("CI). No check of the project's own compares the Liberty with a bench.")
+    w("CI). No check of the project's own compares the Liberty with a bench. Its first run, on commit")
+    w("f8446a2, stopped every arcs deck at signoff's time-out of a simulation and gave no arcs verdict")
+    w("(design notes, the Liberty's first kind models run); the configuration now has patience 4.")
     w("")
     if run is None:
         w("No run of `make lib-signoff` is recorded in " + str(lib_signoff_dir) + ".")
