@@ -299,7 +299,7 @@ def lib_signoff(folder):
     return run
 
 
-def liberty_section(w, lib_dir, lib_signoff_dir):
+def liberty_section(w, lib_dir, lib_signoff_dir, progress=None):
     """The Liberty's timing at each corner, and its kind models run's verdict and cost."""
     lib = liberty_figures(lib_dir)
     cost = lib_costs(lib_dir)
@@ -352,8 +352,10 @@ def liberty_section(w, lib_dir, lib_signoff_dir):
     else:
         where = f"commit {run.get('commit', '?')}, started {run.get('start', '?')}"
         if "end" not in run:
-            w(f"The run of `make lib-signoff` ({where}) had not finished when this datasheet was written;")
-            w("the checks that had reported by then:")
+            w(f"The run of `make lib-signoff` ({where}) had not finished when this datasheet was written.")
+            if progress:
+                w(f"How far it had got: {progress}")
+            w("The checks that had reported by then:")
         else:
             w(f"The run of `make lib-signoff` ({where}, ended {run['end']}): "
               f"{run.get('cpu_min', float('nan')):.1f} core-minutes, {run.get('elapsed_min', float('nan')):.1f} minutes elapsed; "
@@ -796,7 +798,7 @@ def write(args):
     w("edge, about 100 ns after CLK's rising edge n plus the register's clock-to-output delay, until")
     w("the same edge one period later. RST_N low clears D to 0 at once, whatever the clock does.")
     w("")
-    liberty_section(w, built / "lib", Path(args.lib_signoff))
+    liberty_section(w, built / "lib", Path(args.lib_signoff), args.lib_signoff_progress)
     w("## Electrical characteristics")
     w("")
     w(f"Figures from {name}; min and max over the corners and instances in 'over', typ the mean at")
@@ -953,6 +955,8 @@ def main():
                         help="the build folder of the same run: macro_loads.txt, lef/, layout/")
     parser.add_argument("--lib-signoff", default="build/lib-signoff",
                         help="the Liberty's kind models run (`make lib-signoff`): run.txt, signoff.log")
+    parser.add_argument("--lib-signoff-progress",
+                        help="for a kind models run not finished: how far it got, as read from its run folder")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc")
     args = parser.parse_args()

@@ -162,8 +162,9 @@ CI). No check of the project's own compares the Liberty with a bench. Its first 
 f8446a2, stopped every arcs deck at signoff's time-out of a simulation and gave no arcs verdict
 (design notes, the Liberty's first kind models run); the configuration now has patience 4.
 
-The run of `make lib-signoff` (commit 1fda177, started 2026-12-25 14:40 UTC) had not finished when this datasheet was written;
-the checks that had reported by then:
+The run of `make lib-signoff` (commit 1fda177, started 2026-12-25 14:40 UTC) had not finished when this datasheet was written.
+How far it had got: read from its run folder at 17:01 UTC, 141 minutes after its start (six ngspice jobs at a time): lock, liberty and logic (12 of 12 items at the three corners, 5966 s) had passed and no arcs item had reported. The arcs check replays its trials in stages, a deck of evaluations of the extracted macro each: at fast its first three stages were done (decks of 38, 38, 9, 22 and 21 evaluations) and its fourth had done 9 of 20; at slow its first two (36, 35, 12) were done and its third had done 12 of 23 and 13 of 23; at typ its first two (35, 35, 14) were done and its third had done 4 of 24 and 3 of 23. How many stages follow is not known.
+The checks that had reported by then:
 
 ```
 N/A   spec         the configuration has no [[spec]] row or [[bench]]
@@ -172,6 +173,8 @@ PASS  lock         2 of 2 items passed, 0 s
 N/A   reference    corner typ was not compared: the kit ships none of its cells at tt, 1.2 V, 25 C; corner slow was not compared: the kit ships none of its cells at ss, 1.08 V, 125 C, res wcs, cap wcs, hbt wcs; corner fast was not compared: the kit ships none of its cells at ff, 1.32 V, -40 C, res bcs, cap bcs, hbt bcs; no table was compared with the kit's
 PASS  liberty      21 of 21 items passed, 0 s
     note: arcs that the library leaves out: pyrac (setup of VIN, hold of VIN)
+PASS  logic        12 of 12 items passed, 5966 s
+    note: run with the configured bias: pyrac
 ```
 
 ## Electrical characteristics
