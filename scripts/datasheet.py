@@ -229,8 +229,7 @@ def liberty_figures(lib_dir):
         load = pyrac_lib.LOADS[LIB_LOAD_INDEX]
 
         def at(t, table, i, j):
-            values = pyrac_lib.one(t, table)[2]["values"].replace('"', "").split(",")
-            return float(values[i * len(pyrac_lib.SLEWS) + j])
+            return pyrac_lib.numbers(t, table)[i * len(pyrac_lib.SLEWS) + j]
 
         f = {"slew": slew, "load_ff": load * 1e3}
         for key, related, ttype, tables in (("clk", "CLK", "falling_edge", ("cell_rise", "cell_fall")),
