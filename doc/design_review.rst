@@ -413,3 +413,9 @@ a target is lost, or a check can pass a wrong design), low (a record or a docume
      - `make lib` at cb724f7: 5.4 core-minutes for its three runs; the integration bench about 1.1
        core-minutes and its planted case about 1 more; the whole run's cost in the README; partly
        built (the power-down benches on signoff/pending, VR5)
+   * - statements to integrators
+     - leakage without CLK's level (stopped high, far over); a stiff VIN said to move trip points
+       15 to 50 mV, from no run
+     - low
+     - CLK stopped low stated; the VIN clause withdrawn
+     - documents only, nothing rerun

@@ -393,7 +393,8 @@ CHARACTERISTICS = [
     ("SNDR, model against transistors", "pyrac", "sndr_agree", "model and extracted",
      "same record and instance"),
     ("Input-referred noise (.noise estimate)", "pyrac", "noise", EXTRACTED, "slice, stretch row"),
-    ("Leakage from VDDA, clock stopped", "pyrac", "leakage", EXTRACTED, "array, stretch row"),
+    ("Leakage from VDDA, CLK stopped low (the encoder's VDDD not included)", "pyrac", "leakage",
+     EXTRACTED, "array, stretch row"),
     ("Encoder failures, every thermometer pattern and the reset test", "pyrac", "encoder", "RTL",
      "Icarus"),
     ("Encoder patterns compared", "pyrac", "encoder_patterns", "RTL", "Icarus"),
@@ -817,6 +818,9 @@ def write(args):
         conf = "" if config == "pyrac" else f", {config}.toml"
         w(f"| {label} | {fmt(c['min'])} | {fmt(c['typ'])} | {fmt(c['max'])} | {c['unit']} | "
           f"{c['limit']}{status} | {c['over']} | {view} | {note}{conf} |")
+    w("")
+    w("With CLK stopped high the precharge devices are off with VDDA across them, and the leakage")
+    w("misses the stretch limit by far, so stop CLK low.")
     w("")
     w("| further figure | min | typ | max | unit | over | from |")
     w("|---|---|---|---|---|---|---|")

@@ -141,7 +141,7 @@ agreement rows, forty for the offset.
 | integration run: setup slack, D0..D3 to the MCU's registers | at least 0 ns | 898.27 ns | the kit's slow library (fast: 899.02) | the macro's Liberty, stock flow |
 | integration run: hold slack, D0..D3 to the MCU's registers | at least 0 ns | 99.85 ns | the kit's fast library (slow: 100.36) | the macro's Liberty, stock flow |
 | noise (stretch), .noise estimate | at most 1 mV | 0.1248 mV | fast (of 4) | extracted |
-| leakage (stretch) | at most 50 nA | 54.97 nA (missed) | fast | extracted |
+| leakage (stretch), CLK stopped low | at most 50 nA | 54.97 nA (missed) | fast | extracted |
 
 Beside the rows, from the same run: power shares at tt: ladder 3.68 uW (REFP's term 7.90 uW,
 REFN's -4.23 uW: REFN sinks the ladder current, and the row nets the two, as the macro's pin

@@ -201,7 +201,7 @@ the macro's views beside four MCU registers through the stock flow, no hand edit
 | SNDR, 5th percentile of 200 instances | 24.05 | 24.55 | 24.77 | dB | at least 23.5 | tt, slow, fast, slow_hot; 2 instances | model | block runs on the extracted slice |
 | SNDR, model against transistors | 0 | 0 | 0 | dB | at most 1 | tt; 2 instances | model and extracted | same record and instance |
 | Input-referred noise (.noise estimate) | 0.09674 | 0.1083 | 0.1248 | mV | at most 1 (stretch) | tt, slow, fast, slow_hot | extracted | slice, stretch row |
-| Leakage from VDDA, clock stopped | 54.97 | - | 54.97 | nA | at most 50 (stretch) | fast | extracted | array, stretch row |
+| Leakage from VDDA, CLK stopped low (the encoder's VDDD not included) | 54.97 | - | 54.97 | nA | at most 50 (stretch) | fast | extracted | array, stretch row |
 | Encoder failures, every thermometer pattern and the reset test | 0 | 0 | 0 |  | at most 0 | no corner: a logic simulation | RTL | Icarus |
 | Encoder patterns compared | 32768 | 32768 | 32768 |  | at least 32768 | no corner: a logic simulation | RTL | Icarus |
 | Encoder setup slack, worst of slow and fast | 42.02 | 42.02 | 42.02 | ns | at least 0 | the kit's slow and fast libraries, 5 % derate | routed | stock OpenROAD flow |
@@ -216,6 +216,9 @@ the macro's views beside four MCU registers through the stock flow, no hand edit
 | Integration run: hold slack, D to the MCU's registers, slow | 100.4 | 100.4 | 100.4 | ns | at least 0 | the kit's slow library (1.08 V, 125 C) | integration | the macro's Liberty, pyrac_top.toml |
 | Integration run: setup slack, D to the MCU's registers, fast | 899 | 899 | 899 | ns | at least 0 | the kit's fast library (1.32 V, -40 C) | integration | the macro's Liberty, pyrac_top.toml |
 | Integration run: hold slack, D to the MCU's registers, fast | 99.85 | 99.85 | 99.85 | ns | at least 0 | the kit's fast library (1.32 V, -40 C) | integration | the macro's Liberty, pyrac_top.toml |
+
+With CLK stopped high the precharge devices are off with VDDA across them, and the leakage
+misses the stretch limit by far, so stop CLK low.
 
 | further figure | min | typ | max | unit | over | from |
 |---|---|---|---|---|---|---|

@@ -72,12 +72,9 @@ They are analog inputs with no timing in the Liberty.
   capacitance is about 30 pF (the datasheet's Digital timing section, charge over a rail-to-rail
   step), so its source and wire charge that within the precharge.
 - VIN's source impedance: every figure of the specification was simulated with VIN, REFP and REFN
-  each from a 1 kohm source. The trip points rest on VIN dipping at the aperture as much as the taps
-  do (the balance of Cvin against Ctap), which holds for that source; a stiff VIN source (under
-  about 200 ohm) recovers within a few ns while the taps recover in about 210 ns, and moves the
-  trip points by up to the gate charge over Ctap, 15 to 50 mV. The VIN source range over which every
-  row holds is not stated yet: it comes with the ladder's second cut (design review VR2). Until
-  then, drive VIN through about 1 kohm.
+  each from a 1 kohm source. The VIN source range over which every row holds is not stated yet: it
+  comes with the ladder's second cut (design review VR2). Until then, drive VIN through about
+  1 kohm.
 
 ## What may cross the macro
 
